@@ -1,0 +1,30 @@
+# =============================================================================
+# Makefile  --  argbiasdac netlists, tests and sign-off
+# =============================================================================
+
+PDK_ROOT ?= /opt/pdk
+PDK      := ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
+
+.PHONY: all netlists clean
+
+all: netlists
+
+# -----------------------------------------------------------------------------
+# Netlists from xschem
+# -----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so the netlist is checked for its .ends.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(@D) -N $(@F) $< > $(@D)/$*.log 2>&1
+	@grep -q '^\.ends' $@ || { cat $(@D)/$*.log; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build spec
