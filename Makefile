@@ -28,3 +28,11 @@ build/netlist/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build spec
+
+# -----------------------------------------------------------------------------
+# Measurement tests
+# -----------------------------------------------------------------------------
+
+.PHONY: test
+test:
+	tclsh tests/all.tcl

@@ -1,0 +1,82 @@
+# =============================================================================
+# top.tcl  --  pad readings of a walk against the expected codes
+# =============================================================================
+
+source [file join [file dirname [info script]] table.tcl]
+
+namespace eval top {
+    variable walk_codes {0 1 2 4 8 16 32 64 127}
+    variable full_scale_range {2e-6 12e-6}
+}
+
+# Branch and code of each state of a walk, branch A first
+proc top::walk {} {
+    variable walk_codes
+    set states {}
+    foreach branch {A B} {
+        foreach code $walk_codes {
+            lappend states [list $branch $code]
+        }
+    }
+    return $states
+}
+
+# Readings come as rows of state, pad current and done level (0 to 1).
+# Both branches are judged against branch A's full scale, so a branch with
+# the wrong gain shows up as code errors.
+proc top::judge {rows} {
+    variable full_scale_range
+    set states [top::walk]
+    if {[llength $rows] != [llength $states]} {
+        error "[llength $rows] readings, not [llength $states]"
+    }
+
+    set current [dict create]
+    set done_faults 0
+    foreach row $rows state $states {
+        lassign $row index reading done
+        set position [lsearch -exact $states $state]
+        if {$index != $position} {
+            error "reading $index is out of order, state $position was expected"
+        }
+        dict set current $state $reading
+        set last [expr {$position == [llength $states] - 1}]
+        if {($done > 0.5) != $last} {
+            incr done_faults
+        }
+    }
+
+    lassign $full_scale_range lowest highest
+    foreach branch {A B} {
+        set full [dict get $current [list $branch 127]]
+        if {$full < $lowest || $full > $highest} {
+            error [format "branch %s full scale %.3g A lies outside %.3g to %.3g A" \
+                $branch $full $lowest $highest]
+        }
+    }
+
+    set full_scale [dict get $current {A 127}]
+    set lsb [expr {$full_scale / 127.0}]
+    set code_errors 0
+    dict for {state reading} $current {
+        set code [lindex $state 1]
+        if {abs($reading - $code * $lsb) > $lsb} {
+            incr code_errors
+        }
+    }
+    return [dict create full_scale $full_scale code_errors $code_errors done_faults $done_faults]
+}
+
+proc top::main {} {
+    set rows [table::read [file join [table::run_folder] states.txt] {state current done}]
+    set result [top::judge $rows]
+    if {[dict get $result done_faults]} {
+        error "done was wrong in [dict get $result done_faults] states"
+    }
+    puts [format "fs_ua = %.4f" [expr {[dict get $result full_scale] * 1e6}]]
+    puts "code_errors = [dict get $result code_errors]"
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    top::main
+}

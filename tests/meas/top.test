@@ -1,0 +1,90 @@
+# =============================================================================
+# top.test  --  walk readings against the expected codes
+# =============================================================================
+
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root meas top.tcl]
+
+# Readings of a walk with steps of lsb, branch B scaled by gain_b
+proc readings {{gain_b 1.0} {moves {}} {lsb 50e-9}} {
+    set rows {}
+    set index 0
+    foreach state [top::walk] {
+        lassign $state branch code
+        set current [expr {$code * $lsb * ($branch eq "B" ? $gain_b : 1.0)}]
+        if {[dict exists $moves $index]} {
+            set current [expr {$current + [dict get $moves $index]}]
+        }
+        lappend rows [list $index $current [expr {$index == 17 ? 1.0 : 0.0}]]
+        incr index
+    }
+    return $rows
+}
+
+proc near {a b} { expr {abs($a - $b) < 1e-12} }
+
+test walk_order {the walk visits A then B with the nine codes} -body {
+    set states [top::walk]
+    list [llength $states] [lindex $states 0] [lindex $states 8] [lindex $states 9] [lindex $states end]
+} -result {18 {A 0} {A 127} {B 0} {B 127}}
+
+test ideal {an ideal walk has no code error} -body {
+    set result [top::judge [readings]]
+    list [near [dict get $result full_scale] 6.35e-6] [dict get $result code_errors] [dict get $result done_faults]
+} -result {1 0 0}
+
+test one_error {a reading 1.5 LSB high is one code error} -body {
+    dict get [top::judge [readings 1.0 {4 75e-9}]] code_errors
+} -result 1
+
+test within_lsb {a reading 0.9 LSB low is no code error} -body {
+    dict get [top::judge [readings 1.0 {4 -45e-9}]] code_errors
+} -result 0
+
+test branch_gain {branch B with twice the gain fails on its codes from 2 up} -body {
+    dict get [top::judge [readings 2.0 {} 40e-9]] code_errors
+} -result 7
+
+test branch_gain_low {branch B with half the gain fails on its codes from 4 up} -body {
+    dict get [top::judge [readings 0.5]] code_errors
+} -result 6
+
+test dead_branch_a {a dead branch A is no pass} -body {
+    top::judge [readings 1.0 {8 -6.3e-6}]
+} -returnCodes error -match glob -result {*branch A full scale*}
+
+test dead_branch_b {a dead branch B is no pass} -body {
+    top::judge [readings 0.0]
+} -returnCodes error -match glob -result {*branch B full scale*}
+
+test wild_full_scale {a full scale above 12 uA is no pass} -body {
+    top::judge [readings 3.0]
+} -returnCodes error -match glob -result {*branch B full scale*}
+
+test done_early {done asserted before the last state is counted} -body {
+    set rows [readings]
+    lset rows 5 2 1.0
+    dict get [top::judge $rows] done_faults
+} -result 1
+
+test done_missing {done never asserted is counted} -body {
+    set rows [readings]
+    lset rows 17 2 0.0
+    dict get [top::judge $rows] done_faults
+} -result 1
+
+test short_walk {a walk with a missing state fails} -body {
+    top::judge [lrange [readings] 0 end-1]
+} -returnCodes error -match glob -result {*17 readings*}
+
+test swapped_states {readings out of order fail} -body {
+    set rows [readings]
+    lset rows 3 0 4
+    lset rows 4 0 3
+    top::judge $rows
+} -returnCodes error -match glob -result {*out of order*}
+
+cleanupTests
