@@ -9,9 +9,9 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 
-.PHONY: all netlists clean
+.PHONY: all netlists cosim clean
 
-all: netlists
+all: netlists cosim
 
 # -----------------------------------------------------------------------------
 # Netlists from xschem
@@ -25,6 +25,17 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(@D) -N $(@F) $< > $(@D)/$*.log 2>&1
 	@grep -q '^\.ends' $@ || { cat $(@D)/$*.log; rm -f $@; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Sequencer for ngspice's d_cosim
+# -----------------------------------------------------------------------------
+
+cosim: build/cosim/test_sequencer.vvp
+
+# ngspice lowers the case of sim_args paths, so this path stays in lower case.
+build/cosim/test_sequencer.vvp: rtl/test_sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $<
 
 clean:
 	rm -rf build spec
