@@ -37,8 +37,8 @@ module test_sequencer (
     // -------------------------------------------------------------------------
     // Stepper
     // -------------------------------------------------------------------------
-    // The stepper is cleared on every edge while test is low, so each rise of
-    // test starts a fresh sweep with branch A, code 0 already shown.
+    // The stepper is cleared by the clock while test is low, so test must stay
+    // low across a rising edge of tclk before it rises for a fresh sweep.
 
     logic       branch;
     logic [6:0] step;
