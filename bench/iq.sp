@@ -7,6 +7,7 @@
 * current in DUMP, must be at least 0.5 uA.
 
 .include harness.spice
+.include static_pins.spice
 
 .control
 alter ecode0 gain = 0

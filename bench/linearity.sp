@@ -6,6 +6,7 @@
 * mismatch runs short; meas/linearity.tcl fits the endpoint line.
 
 .include harness.spice
+.include static_pins.spice
 
 .control
 echo "code current" > codes.txt

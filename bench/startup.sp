@@ -6,6 +6,7 @@
 * from a dead circuit (VDD at 0 V), and settle_us is the later of the two codes.
 
 .include harness.spice
+.include static_pins.spice
 
 .control
 op

@@ -6,6 +6,7 @@
 * temperature. Logic pins are gates on VDD, so a logic 1 follows it.
 
 .include harness.spice
+.include static_pins.spice
 
 .control
 set fs_high = 0

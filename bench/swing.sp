@@ -4,6 +4,7 @@
 * =============================================================================
 
 .include harness.spice
+.include static_pins.spice
 
 .control
 dc vloada 0.3 0.9 0.01

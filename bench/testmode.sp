@@ -6,6 +6,7 @@
 * mode with the other pin on its receiver load.
 
 .include harness.spice
+.include static_pins.spice
 
 .control
 op

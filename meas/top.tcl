@@ -21,29 +21,36 @@ proc top::walk {} {
     return $states
 }
 
-# Readings come as rows of state, pad current and done level (0 to 1).
-# Both branches are judged against branch A's full scale, so a branch with
-# the wrong gain shows up as code errors.
+# Readings come as rows of state, pad current and done level (0 to 1), one
+# for each state and one more after the last edge, where done must be set and
+# the last state must hold. Both branches are judged against branch A's full
+# scale, so a branch with the wrong gain shows up as code errors.
 proc top::judge {rows} {
     variable full_scale_range
     set states [top::walk]
-    if {[llength $rows] != [llength $states]} {
-        error "[llength $rows] readings, not [llength $states]"
+    set count [expr {[llength $states] + 1}]
+    if {[llength $rows] != $count} {
+        error "[llength $rows] readings, not $count"
     }
 
     set current [dict create]
     set done_faults 0
-    foreach row $rows state $states {
+    set position 0
+    foreach row $rows {
         lassign $row index reading done
-        set position [lsearch -exact $states $state]
         if {$index != $position} {
             error "reading $index is out of order, state $position was expected"
         }
-        dict set current $state $reading
-        set last [expr {$position == [llength $states] - 1}]
-        if {($done > 0.5) != $last} {
+        if {$position < [llength $states]} {
+            dict set current [lindex $states $position] $reading
+            set held $reading
+            if {$done > 0.5} {
+                incr done_faults
+            }
+        } elseif {$done < 0.5 || abs($reading - $held) > 0.01 * abs($held)} {
             incr done_faults
         }
+        incr position
     }
 
     lassign $full_scale_range lowest highest

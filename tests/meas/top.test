@@ -18,9 +18,10 @@ proc readings {{gain_b 1.0} {moves {}} {lsb 50e-9}} {
         if {[dict exists $moves $index]} {
             set current [expr {$current + [dict get $moves $index]}]
         }
-        lappend rows [list $index $current [expr {$index == 17 ? 1.0 : 0.0}]]
+        lappend rows [list $index $current 0.0]
         incr index
     }
+    lappend rows [list $index [lindex $rows end 1] 1.0]
     return $rows
 }
 
@@ -72,13 +73,19 @@ test done_early {done asserted before the last state is counted} -body {
 
 test done_missing {done never asserted is counted} -body {
     set rows [readings]
-    lset rows 17 2 0.0
+    lset rows 18 2 0.0
+    dict get [top::judge $rows] done_faults
+} -result 1
+
+test state_moved {a state that moves after done is counted} -body {
+    set rows [readings]
+    lset rows 18 1 0.0
     dict get [top::judge $rows] done_faults
 } -result 1
 
 test short_walk {a walk with a missing state fails} -body {
     top::judge [lrange [readings] 0 end-1]
-} -returnCodes error -match glob -result {*17 readings*}
+} -returnCodes error -match glob -result {*18 readings*}
 
 test swapped_states {readings out of order fail} -body {
     set rows [readings]

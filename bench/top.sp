@@ -1,0 +1,40 @@
+* argbiasdac whole circuit with the test sequencer
+* =============================================================================
+* top.sp  --  walk mode at an 80 kHz tester clock, read at the pad
+* =============================================================================
+* Each state is read 0.1 us before the edge that ends it. A last reading after
+* the final edge checks that done is set and the state holds.
+
+.include harness.spice
+.include sequencer.spice
+
+.control
+alterparam cosim = 1
+reset
+option temp = $tcorner
+tran 0.1u 245u
+
+let pad_current = -i(vtester)
+let half = 0.5 * $vsup
+echo "state current done" > states.txt
+set state = 0
+while $state < 19
+  let edge = $state + 3
+  if $state = 18
+    let edge = 20
+  end
+  meas tran edge_time when v(tclk)=$&half rise=$&edge
+  let read_at = edge_time - 0.1u
+  if $state = 18
+    let read_at = edge_time + 5u
+  end
+  meas tran reading find pad_current at=$&read_at
+  meas tran done_level find v(DONE) at=$&read_at
+  let done_share = done_level / $vsup
+  echo "$state $&reading $&done_share" >> states.txt
+  let next = $state + 1
+  set state = "$&next"
+end
+.endc
+
+.end
