@@ -181,10 +181,10 @@ C {lab_pin.sym} 1980 0 0 0 {name=l106 lab=IBOTA}
 C {lab_pin.sym} 2020 -30 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 2020 0 0 1 {name=l108 lab=VDD}
 T {tail, 50 nA} 2040 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1850 120 0 0 {name=R1 w=0.5u l=1500u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1850 120 0 0 {name=R1 w=0.5u l=1200u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1850 90 0 1 {name=l109 lab=s1}
 C {lab_pin.sym} 1850 150 0 1 {name=l110 lab=s2}
-T {4 Mohm: OTA gm near 0.4 uS} 1880 110 0 0 0.2 0.2 {}
+T {3.3 Mohm: OTA gm near 0.5 uS} 1880 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 240 0 0 {name=M28 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 270 0 1 {name=l111 lab=d1}
 C {lab_pin.sym} 1680 240 0 0 {name=l112 lab=SUM}
