@@ -1,101 +1,62 @@
+* argbiasdac output mirror loop stability
 * =============================================================================
 * stability.sp  --  phase margin of the SUM regulation loop
 * =============================================================================
+* The loop is broken by Middlebrook voltage injection in series with the
+* OTA's VSUM input, in the whole circuit after the trim search. Both OTA
+* inputs are gates, so the return ratio is -v(SUM) / (v(SUM) - v(VSUM pin)),
+* as for a break at the SUM input.
 
-* The loop is broken by Middlebrook voltage injection in series with the OTA's
-* VSUM input. Both OTA inputs are gates, so the return ratio is
-* -v(SUM) / (v(SUM) - v(VSUM pin)), as for a break at the SUM input.
+.include harness.spice
+.include static_pins.spice
 
-* ---------------------------------------------------------------------------
-* Corner-dependent bias
-* ---------------------------------------------------------------------------
-* Each corner has its own supply, so the supply selects the LSB and reference
-* current that the trimmed reference gives at that corner's temperature.
-.param kref = {vdd < 1.1 ? 0.76 : (vdd > 1.3 ? 1.38 : 1.0)}
-.param ilsb = {50n*kref}
-.param icb  = {250n*kref}
+xdut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
++ TEST SEL IOUTA IOUTB PAD DUMP IREF_CB IREF_CB IREF_DAC IREF_DAC
++ vsum_bias vsum_ota argbiasdac_core
+vinject vsum_ota vsum_bias dc 0 ac 1
 
-vdd vdd 0 {vdd}
-vld vld 0 0.6
-
-* ---------------------------------------------------------------------------
-* Code current source: master of 40 units under cascodes, code units to SUM
-* ---------------------------------------------------------------------------
-.subckt codesource vdd vbpc sum code=1 ilsb=50n
-ibm    vbp 0 {40*ilsb}
-xmu    xm  vbp  vdd vdd sg13_lv_pmos w=0.72u l=8.6u m=40
-xmc    vbp vbpc xm  vdd sg13_lv_pmos w=1u    l=0.8u m=40
-xon    xo  vbp  vdd vdd sg13_lv_pmos w=0.72u l=8.6u m={code}
-xonc   do  vbpc xo  vdd sg13_lv_pmos w=1u    l=0.8u m={code}
-xsw    sum 0    do  vdd sg13_lv_pmos w=2u    l=0.13u
-* one off unit stays in at full scale to keep the dump path defined
-xoff   xf  vbp  vdd vdd sg13_lv_pmos w=0.72u l=8.6u m={max(127-code,1)}
-xoffc  df  vbpc xf  vdd sg13_lv_pmos w=1u    l=0.8u m={max(127-code,1)}
-xswoff sum vdd  df  vdd sg13_lv_pmos w=14u   l=0.13u
-xdump  0   0    df  vdd sg13_lv_pmos w=14u   l=0.13u
-xcw    sum 0    cap_cmim w=7u l=7u
-.ends
-
-* ---------------------------------------------------------------------------
-* One loop: reference stand-in, cascode_bias, output_mirror, loads
-* ---------------------------------------------------------------------------
-.subckt loop vdd vld sum vsumo code=1 ilsb=50n icb=250n
-ir     vdd nr {4*icb}
-xnr    nr  nr  0 0 sg13_lv_nmos w=2u l=16u m=4
-xncb   ncb nr  0 0 sg13_lv_nmos w=2u l=16u m=1
-xcb    vdd 0 ncb vbpc vbnc vsum ibota cascode_bias
-vinj   vsumo vsum dc 0 ac 1
-xom    vdd 0 sum vbnc vsumo ibota bra brb output_mirror
-xsrc   vdd vbpc sum codesource code={code} ilsb={ilsb}
-xra    bra vld 0 rhigh w=1u l=7.4u m=1 b=0
-xrb    brb vld 0 rhigh w=1u l=7.4u m=1 b=0
-.ends
-
-xlow  vdd vld suml vsuml loop code=1   ilsb={ilsb} icb={icb}
-xhigh vdd vld sumh vsumh loop code=127 ilsb={ilsb} icb={icb}
-
-.nodeset v(suml)=0.4 v(sumh)=0.4
+.include trim_search.spice
 
 .control
-set num_threads=1
-op
+* code 127
 ac dec 40 1 100meg
+let loop_gain = -v(xdut.sum) / (v(xdut.sum) - v(vsum_ota))
+let magnitude = db(loop_gain)
+let phase = 180 / pi * cph(loop_gain)
+meas ac gain_high find magnitude at=10
+meas ac phase_high find phase when magnitude=0 fall=1
+meas ac crossover_high when magnitude=0 fall=1
+let margin_high = 180 + phase_high
+set gain_high = "$&gain_high"
+set margin_high = "$&margin_high"
 
-* ---------------------------------------------------------------------------
-* Return ratio at codes 1 and 127
-* ---------------------------------------------------------------------------
-let tl  = -v(suml)/(v(suml)-v(vsuml))
-let th  = -v(sumh)/(v(sumh)-v(vsumh))
-let ml  = db(tl)
-let mh  = db(th)
-let pl  = 180/pi*cph(tl)
-let ph  = 180/pi*cph(th)
-meas ac gain_low  find ml at=10
-meas ac gain_high find mh at=10
-meas ac ang_low  find pl when ml=0 fall=1
-meas ac ang_high find ph when mh=0 fall=1
-meas ac fc_low   when ml=0 fall=1
-meas ac fc_high  when mh=0 fall=1
-let pm_low  = 180+ang_low
-let pm_high = 180+ang_high
+* code 1
+alter ecode1 gain = 0
+alter ecode2 gain = 0
+alter ecode3 gain = 0
+alter ecode4 gain = 0
+alter ecode5 gain = 0
+alter ecode6 gain = 0
+ac dec 40 1 100meg
+let loop_gain = -v(xdut.sum) / (v(xdut.sum) - v(vsum_ota))
+let magnitude = db(loop_gain)
+let phase = 180 / pi * cph(loop_gain)
+meas ac gain_low find magnitude at=10
+meas ac phase_low find phase when magnitude=0 fall=1
+meas ac crossover_low when magnitude=0 fall=1
+let margin_low = 180 + phase_low
 
 * A loop with too little gain at low frequency is dead or railed, and its
 * crossing would give a margin that means nothing.
-if gain_low < 20 or gain_high < 20
-  echo "stability: low-frequency loop gain under 20 dB, no figure"
-  quit 1
+if gain_low < 20 or $gain_high < 20
+  echo "Error: low-frequency loop gain under 20 dB, so the loop is dead"
+else
+  let phase_margin_deg = margin_low
+  if $margin_high < margin_low
+    let phase_margin_deg = $margin_high
+  end
+  print phase_margin_deg
 end
-
-let pm = pm_low
-if pm_high < pm_low
-  let pm = pm_high
-end
-echo "loop_gain_code1_db = $&gain_low"
-echo "loop_gain_code127_db = $&gain_high"
-echo "crossover_code1_hz = $&fc_low"
-echo "crossover_code127_hz = $&fc_high"
-echo "phase_margin_code1_deg = $&pm_low"
-echo "phase_margin_code127_deg = $&pm_high"
-echo "phase_margin_deg = $&pm"
 .endc
+
 .end
