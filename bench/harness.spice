@@ -4,15 +4,20 @@
 
 .include ../spice/argbiasdac.spice
 
-* supply
-vsupply VDD 0 {vdd}
+* supply, ramped up in 10 us from a dead circuit
+* Every transient starts at VDD = 0, where the operating point is trivial. A
+* cold operating point of the whole circuit at full supply does not always
+* converge (see the design failures), so the benches avoid them.
+.param supply_dc = 0
+vsupply VDD 0 dc {supply_dc} pwl(0 0 10u {vdd})
 
-* trim pins, each a gate on VDD behind 10 kohm
+* trim pins, each a gate on VDD behind 10 kohm; the select voltage is the code
 .param trim_code = 8
-etrim0 trim0_drive 0 VDD 0 {floor(trim_code / 1) % 2}
-etrim1 trim1_drive 0 VDD 0 {floor(trim_code / 2) % 2}
-etrim2 trim2_drive 0 VDD 0 {floor(trim_code / 4) % 2}
-etrim3 trim3_drive 0 VDD 0 {floor(trim_code / 8) % 2}
+vtrim_select trim_select 0 {trim_code}
+btrim0 trim0_drive 0 v = v(VDD) * (floor((v(trim_select) + 0.25) / 1) - 2 * floor((v(trim_select) + 0.25) / 2))
+btrim1 trim1_drive 0 v = v(VDD) * (floor((v(trim_select) + 0.25) / 2) - 2 * floor((v(trim_select) + 0.25) / 4))
+btrim2 trim2_drive 0 v = v(VDD) * (floor((v(trim_select) + 0.25) / 4) - 2 * floor((v(trim_select) + 0.25) / 8))
+btrim3 trim3_drive 0 v = v(VDD) * (floor((v(trim_select) + 0.25) / 8) - 2 * floor((v(trim_select) + 0.25) / 16))
 rtrim0 trim0_drive TRIM0 10k
 rtrim1 trim1_drive TRIM1 10k
 rtrim2 trim2_drive TRIM2 10k
@@ -32,7 +37,3 @@ xesd_down VDD PAD 0 diodevss_2kv
 cpad PAD 0 0.5p
 rtester PAD tester 1k
 vtester tester 0 0.6
-
-* corner temperature, read back after the trim search
-btemp temperature 0 v=temper
-rtemp temperature 0 1k

@@ -13,15 +13,8 @@ xdut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 .include trim_search.spice
 
 .control
-alter ecode0 gain = 0
-alter ecode1 gain = 0
-alter ecode2 gain = 0
-alter ecode3 gain = 0
-alter ecode4 gain = 0
-alter ecode5 gain = 0
-alter ecode6 gain = 0
-alter @vsupply[dc] = 0
-alter @vsupply[pwl] = [ 0 0 10u $vsup ]
+alter vcode_select dc = 0
+save vsupply#branch vdump#branch vloada#branch vloadb#branch vtester#branch
 tran 50n 50u
 
 let supply_current = -i(vsupply)

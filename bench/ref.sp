@@ -18,53 +18,67 @@ vmeter_cb  load_cb  reference_cb  0
 .control
 set num_threads=1
 
-* corner temperature, kept before the search resets the circuit
-op
-let corner_temperature = v(temperature)
-set tcorner = "$&corner_temperature"
-
 * -----------------------------------------------------------------------------
 * Trim search at 27 C
 * -----------------------------------------------------------------------------
-* Each op runs on an emptied plot list, so a failed op leaves no old current
-* to read and the run stops with an error.
+* The 16 codes follow each other in one transient, 10 us apart after
+* power-up, and each is read at the end of its window.
 
-set code = 0
-set best_code = -1
-set best_error = 1
-set default_current = 0
-while $code < 16
-  alterparam trim_code = $code
-  reset
-  option temp = 27
-  destroy all
-  op
-  let current = i(vmeter_dac) / 2
-  echo "code $code: $&current A"
-  if $code = 8
-    set default_current = "$&current"
-  end
-  let error = abs(current - 1e-6)
-  if error < $best_error
-    set best_error = "$&error"
-    set best_code = $code
-    set best_current = "$&current"
-  end
-  let next = $code + 1
-  set code = "$&next"
+option temp = 27
+let window = 10e-6
+let edge = 20e-9
+let points = vector(64)
+let code = 0
+while code < 16
+  let points[4 * code] = 10e-6 + code * window
+  let points[4 * code + 1] = code
+  let points[4 * code + 2] = 20e-6 + code * window - edge
+  let points[4 * code + 3] = code
+  let code = code + 1
 end
+alter vtrim_select dc = 0
+alter @vtrim_select[pwl] = points
+save vmeter_dac#branch
+tran 0.1u 170u
+
+let current = i(vmeter_dac) / 2
+let window = 10e-6
+let best = -1
+let best_error = 1
+let best_current = 0
+let default_current = 0
+let code = 0
+while code < 16
+  let read_at = 20e-6 + code * window - 0.1e-6
+  meas tran reading find current at=$&read_at
+  echo "code $&code: $&reading A"
+  if code = 8
+    let default_current = reading
+  end
+  let error = abs(reading - 1e-6)
+  if error < best_error
+    let best_error = error
+    let best = code
+    let best_current = reading
+  end
+  let code = code + 1
+end
+set best_code = "$&best"
+set best_current = "$&best_current"
+set default_current = "$&default_current"
 
 * -----------------------------------------------------------------------------
 * Corner temperature at the chosen code
 * -----------------------------------------------------------------------------
+* The reset restores the corner's own temperature.
 
 alterparam trim_code = $best_code
 reset
-option temp = $tcorner
-destroy all
-op
-let corner_current = i(vmeter_dac) / 2
-echo "trim code $best_code at $tcorner C: $&corner_current A"
+save vmeter_dac#branch
+tran 0.1u 40u
+let current = i(vmeter_dac) / 2
+meas tran corner_current find current at=39.9e-6
+echo "trim code $best_code at the corner: $&corner_current A"
 
 * figures, withheld when the reference is dead
 if $default_current < 1e-7

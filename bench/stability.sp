@@ -18,6 +18,10 @@ vinject vsum_ota vsum_bias dc 0 ac 1
 .include trim_search.spice
 
 .control
+* The AC operating points start at full supply.
+alterparam supply_dc = $vsup
+reset
+
 * code 127
 ac dec 40 1 100meg
 let loop_gain = -v(xdut.sum) / (v(xdut.sum) - v(vsum_ota))
@@ -31,12 +35,8 @@ set gain_high = "$&gain_high"
 set margin_high = "$&margin_high"
 
 * code 1
-alter ecode1 gain = 0
-alter ecode2 gain = 0
-alter ecode3 gain = 0
-alter ecode4 gain = 0
-alter ecode5 gain = 0
-alter ecode6 gain = 0
+alterparam code = 1
+reset
 ac dec 40 1 100meg
 let loop_gain = -v(xdut.sum) / (v(xdut.sum) - v(vsum_ota))
 let magnitude = db(loop_gain)

@@ -2,8 +2,9 @@
 * =============================================================================
 * top.sp  --  walk mode at an 80 kHz tester clock, read at the pad
 * =============================================================================
-* Each state is read 0.1 us before the edge that ends it. A last reading after
-* the final edge checks that done is set and the state holds.
+* The supply ramps up over the first 10 us, while the tester holds reset. Each
+* state is read 0.1 us before the edge that ends it. A last reading after the
+* final edge checks that done is set and the state holds.
 
 .include harness.spice
 .include sequencer.spice
@@ -14,7 +15,6 @@ xdut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 .control
 alterparam cosim = 1
 reset
-option temp = $tcorner
 tran 0.1u 245u
 
 let pad_current = -i(vtester)

@@ -63,6 +63,11 @@ proc linearity::worst {values} {
     return $worst
 }
 
+# Worst step among the lowest codes, where mirror leakage would show first
+proc linearity::low_steps {dnl {count 3}} {
+    return [expr {abs([linearity::worst [lrange $dnl 0 $count-1]])}]
+}
+
 proc linearity::main {} {
     set rows [table::read [file join [table::run_folder] codes.txt] {code current}]
     set errors [linearity::errors [linearity::currents $rows]]
@@ -70,6 +75,7 @@ proc linearity::main {} {
     puts [format "inl_lsb = %.4f" [expr {abs([linearity::worst [dict get $errors inl]])}]]
     puts [format "lsb_na = %.3f" [expr {[dict get $errors lsb] * 1e9}]]
     puts [format "unit_error_pct = %.3f" [expr {[lindex [dict get $errors dnl] 0] * 100}]]
+    puts [format "low_step_error_lsb = %.4f" [linearity::low_steps [dict get $errors dnl]]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -93,6 +93,22 @@ test worst_positive_last {larger positive error after a smaller negative one} -b
     near [linearity::worst $inl] 0.6
 } -result 1
 
+# Lowest codes
+test low_steps_merged {codes 0 and 1 alike give a step error of one LSB} -body {
+    set errors [linearity::errors [sweep {0 1.0}]]
+    near [linearity::low_steps [dict get $errors dnl]] 1.0
+} -result 1
+
+test low_steps_ignore_higher {an error above code 3 is not a low step} -body {
+    set errors [linearity::errors [sweep {10 0.5}]]
+    near [linearity::low_steps [dict get $errors dnl]] 0.0
+} -result 1
+
+test low_steps_third {the step from code 2 to 3 counts} -body {
+    set errors [linearity::errors [sweep {3 -0.4}]]
+    near [linearity::low_steps [dict get $errors dnl]] 0.4
+} -result 1
+
 # Faults in the input
 test dead_circuit {a sweep with no full scale fails} -body {
     linearity::errors [lrepeat 128 1e-9]
