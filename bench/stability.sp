@@ -18,42 +18,38 @@ vinject vsum_ota vsum_bias dc 0 ac 1
 .include trim_search.spice
 
 .control
-* The AC operating points start at full supply.
-alterparam supply_dc = $vsup
-reset
+* The AC operating point is the end of a power-up transient at the same code.
+* A cold operating point of the whole circuit does not converge at the slow
+* corner, so the state is written out with wrnodev, and the run's own deck
+* (run.sp, as signoff names it) is loaded again with that state as nodesets.
+foreach code 127 1
+  alterparam code = $code
+  reset
+  tran 0.1u 40u
+  wrnodev live_state.txt
+  shell tclsh $ROOT/bench/resume_state.tcl run.sp live_state.txt ac_deck.sp code=$code trim_code=$trim_code supply_dc=$vsup
+  source ac_deck.sp
 
-* code 127
-ac dec 40 1 100meg
-let loop_gain = -v(xdut.sum) / (v(xdut.sum) - v(vsum_ota))
-let magnitude = db(loop_gain)
-let phase = 180 / pi * cph(loop_gain)
-meas ac gain_high find magnitude at=10
-meas ac phase_high find phase when magnitude=0 fall=1
-meas ac crossover_high when magnitude=0 fall=1
-let margin_high = 180 + phase_high
-set gain_high = "$&gain_high"
-set margin_high = "$&margin_high"
-
-* code 1
-alterparam code = 1
-reset
-ac dec 40 1 100meg
-let loop_gain = -v(xdut.sum) / (v(xdut.sum) - v(vsum_ota))
-let magnitude = db(loop_gain)
-let phase = 180 / pi * cph(loop_gain)
-meas ac gain_low find magnitude at=10
-meas ac phase_low find phase when magnitude=0 fall=1
-meas ac crossover_low when magnitude=0 fall=1
-let margin_low = 180 + phase_low
+  ac dec 40 1 100meg
+  let loop_gain = -v(xdut.sum) / (v(xdut.sum) - v(vsum_ota))
+  let magnitude = db(loop_gain)
+  let phase = 180 / pi * cph(loop_gain)
+  meas ac gain_code find magnitude at=10
+  meas ac phase_code find phase when magnitude=0 fall=1
+  meas ac crossover_code when magnitude=0 fall=1
+  let margin_code = 180 + phase_code
+  set gain_$code = "$&gain_code"
+  set margin_$code = "$&margin_code"
+end
 
 * A loop with too little gain at low frequency is dead or railed, and its
 * crossing would give a margin that means nothing.
-if gain_low < 20 or $gain_high < 20
+if $gain_1 < 20 or $gain_127 < 20
   echo "Error: low-frequency loop gain under 20 dB, so the loop is dead"
 else
-  let phase_margin_deg = margin_low
-  if $margin_high < margin_low
-    let phase_margin_deg = $margin_high
+  let phase_margin_deg = $margin_1
+  if $margin_127 < $margin_1
+    let phase_margin_deg = $margin_127
   end
   print phase_margin_deg
 end

@@ -9,10 +9,10 @@
 .func code_bit(n, weight) {floor(n / weight) - 2 * floor(n / (2 * weight))}
 .func smooth_bit(x, weight) {(1 - (x - floor(x))) * code_bit(floor(x), weight) + (x - floor(x)) * code_bit(floor(x) + 1, weight)}
 
-.param code = 127
+.param code = 127 test_level = 0 sel_level = 0
 vcode_select code_select 0 {code}
-vtest_select test_select 0 0
-vsel_select  sel_select  0 0
+vtest_select test_select 0 {test_level}
+vsel_select  sel_select  0 {sel_level}
 
 bcode0 code0_drive 0 v = v(VDD) * smooth_bit(v(code_select), 1)
 bcode1 code1_drive 0 v = v(VDD) * smooth_bit(v(code_select), 2)

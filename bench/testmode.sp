@@ -12,25 +12,37 @@ xdut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 .include trim_search.spice
 
 .control
-* normal mode until 30 us, then test mode with A until 50 us, then with B
-alter @vtest_select[pwl] = [ 0 0 30e-6 0 30.02e-6 1 ]
-alter @vsel_select[pwl] = [ 0 0 50e-6 0 50.02e-6 1 ]
+* Normal mode, test mode with A and test mode with B, each from power-up, so
+* that no run has the pad switched under it.
 save vloada#branch vloadb#branch vtester#branch
-tran 0.1u 70u
-
+tran 0.1u 30u
 let pin_a_current = -i(vloada)
 let pin_b_current = -i(vloadb)
-let pad_current = -i(vtester)
 meas tran pin_a find pin_a_current at=29.9e-6
 meas tran pin_b find pin_b_current at=29.9e-6
-meas tran pad_a find pad_current at=49.9e-6
-meas tran pad_b find pad_current at=69.9e-6
+set pin_a = "$&pin_a"
+set pin_b = "$&pin_b"
 
-if pin_a < 2e-6 or pin_b < 2e-6
+alterparam test_level = 1
+reset
+save vtester#branch
+tran 0.1u 30u
+let pad_current = -i(vtester)
+meas tran pad_a find pad_current at=29.9e-6
+set pad_a = "$&pad_a"
+
+alterparam sel_level = 1
+reset
+save vtester#branch
+tran 0.1u 30u
+let pad_current = -i(vtester)
+meas tran pad_b find pad_current at=29.9e-6
+
+if $pin_a < 2e-6 or $pin_b < 2e-6
   echo "Error: a branch is under 2 uA, so the circuit is dead"
 else
-  let match_a = 100 * abs(pad_a - pin_a) / pin_a
-  let match_b = 100 * abs(pad_b - pin_b) / pin_b
+  let match_a = 100 * abs($pad_a - $pin_a) / $pin_a
+  let match_b = 100 * abs(pad_b - $pin_b) / $pin_b
   let pad_match_pct = match_a
   if match_b > match_a
     let pad_match_pct = match_b
