@@ -16,7 +16,7 @@ xdut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 * Full scale until 30 us, then one code every 10 us down to 0; every code is
 * read 0.1 us before the next step.
 let window = 10e-6
-let edge = 0.2e-6
+let edge = 20e-9
 let points = vector(512)
 let step = 0
 while step < 128

@@ -26,7 +26,7 @@ set num_threads=1
 
 option temp = 27
 let window = 10e-6
-let edge = 0.2e-6
+let edge = 20e-9
 let points = vector(64)
 let code = 0
 while code < 16

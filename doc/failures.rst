@@ -75,3 +75,91 @@ that failed, its cause and the fix that went into the design.
    ngspice lowers the case of ``sim_args`` paths, and a path with capitals
    was not found, after which ngspice hung. Fix: the build path of the
    sequencer is kept in lower case.
+
+3. Output mirror and its bias
+=============================
+
+3.1 Leakage of a long mirror source at fast and 85 C
+   A single mirror source of L 1.2 um and W/L 21 leaked about 150 nA at
+   VGS = 0 at ff and 85 C, more than code 1 supplies, so codes 0 and 1 came
+   out alike. Fix: each source is a stack of seven segments of L 0.18 um,
+   whose threshold is higher, and code 0 now gives 6.7 nA at fast.
+
+3.2 Mismatch of very short segments
+   Segments of L 0.15 um matched about 45% worse in current, because the
+   2 nm length mismatch sits on a steep part of the threshold-against-length
+   curve. Fix: segments of 0.18 um.
+
+3.3 Two integrators in the loop
+   SUM and the mirror gate are both high-impedance nodes, and with a fast OTA
+   the phase margin at code 1 went negative. Fix: a Miller MIM capacitor with
+   a series rhigh from SUM to the gate, and an OTA whose gm stays below the
+   input device's gm at code 1.
+
+3.4 Triode degeneration off at fast
+   A PMOS in triode with its gate at VSS, used as the OTA's degeneration, was
+   nearly off at fast. Fix: an rhigh resistor.
+
+3.5 Limit cycle at fast, code 1
+   An undegenerated weak OTA with symmetric start-up aids oscillated with a
+   period of about 5 us at ff and code 1. Fix: the degenerated OTA, whose
+   wide dead zone keeps the two aids apart.
+
+3.6 Leaky aid devices at 85 C
+   Long-L aid devices leaked into the mirror gate at 85 C and took the phase
+   margin below zero. Fix: stacked short-L aid devices and a separate weak
+   pull-down.
+
+3.7 Slow OTA start
+   272 um2 of PMOS gate on the OTA's bias node kept the OTA off for about
+   3 us after the ramp. Fix: small bias devices (W 0.5 um, L 1 um).
+
+3.8 Current burst at the end of the ramp
+   VBPC followed VDD up through gate coupling and cut off the master, so the
+   output overshot at the ramp's end. Fix: a 0.6 pF MIM capacitor to VSS, so
+   VBPC rises from below.
+
+3.9 Code 1 settling at slow
+   With 4 Mohm of degeneration and biases that arrive late, code 1 took
+   6.1 us to settle at slow. Fix: 3.3 Mohm, which gives 3.65 us in the block
+   test and keeps the phase margin at 57.8 degrees or more.
+
+4. Testbenches
+==============
+
+4.1 Operating points of the whole circuit
+   Linearity was first taken as 128 operating points, then as a DC sweep of
+   the code. Both failed now and then with "timestep too small" in the
+   transient fallback, once in a few hundred cold operating points and more
+   often at code steps in a sweep, most of all at slow and -20 C, where
+   gmin and source stepping also failed. Finer code steps, rshunt, changed
+   iteration limits and nodesets on a few nodes did not cure it. Fix: every
+   bench starts from a dead circuit (VDD at 0 V, a trivial operating point)
+   and ramps the supply in a transient. Codes, trim codes, supply levels and
+   output voltages are stepped in time and read at the end of each window.
+   The linearity readings agree with operating points within 0.03 LSB (tt,
+   one mismatch sample, schematic).
+
+4.2 Dead AC operating point at slow
+   At the slow corner the AC operating point of the stability bench fell to
+   the transient fallback, which left the reference dead (loop gain
+   -47 dB). Nodesets on twelve bias nodes were not enough, and the solve
+   only succeeded from the full state. Fix: the bench runs a power-up
+   transient at the code, writes the state with wrnodev, and loads its own
+   deck again with every node voltage as a nodeset (bench/resume_state.tcl).
+
+4.3 Slow logic edges
+   With code steps of 200 ns, 52 of the 60 linearity runs stopped with
+   "timestep too small" while a pin crossed its inverter's threshold, and a
+   1 us step of TEST stopped the testmode run at slow in the same way. The
+   message names the pad's ESD diode, but the runs failed without it too.
+   Edges of 20 ns and 2 ns passed on the same samples. Fix: logic pins of
+   the benches switch in 20 ns, as a tester's drivers do, and normal mode,
+   test mode with A and test mode with B are three separate power-up
+   transients.
+
+4.4 Stale reading after a failed operating point
+   In the first linearity loop a failed operating point left the previous
+   code's current in the vector, and the deck wrote it again. The error
+   lines voided the run, as they should. Fix: the readings now come from one
+   transient, in which a failed time step ends the run.

@@ -1,0 +1,119 @@
+..
+   ============================================================================
+   design_notes.rst  --  inversion coefficients and design trades
+   ============================================================================
+
+##############################
+argbiasdac design notes
+##############################
+
+1. Design
+=========
+
+argbiasdac sinks a 7-bit programmable bias current (50 nA LSB, 6.35 uA full
+scale) into each of two output pins. A beta-multiplier reference with a 4-bit
+trim sets 1 uA and feeds 2 uA into a PMOS master of 40 unit sources. The
+master biases 127 unit sources, grouped by bit, each under its own cascode.
+Steering switches send each bit group to SUM or to DUMP. SUM is the input of
+an NMOS mirror whose shared gate is driven by a small OTA that holds SUM at
+VSUM, and two cascoded 1:1 output branches copy the current to IOUTA and
+IOUTB through a transmission-gate test mux.
+
+Every inversion coefficient (IC) below is the device's current divided by
+its W/L and by the kit's current per square at IC = 1, which was measured
+on the kit (W = 2 um, VDS = 0.3 V). That current is 0.16, 0.20 and 0.27 uA
+for sg13_lv_pmos and 0.65, 0.73 and 0.80 uA for sg13_lv_nmos at the slow
+(-20 C), typical (27 C) and fast (85 C) corners.
+
+2. Inversion coefficients
+=========================
+
+The table gives each device of the unit, the master, the cascodes and the
+output mirror, with its IC at the typical corner and at the corners that
+bound it. The output mirror is given at full scale, where the trimmed
+current is 4.66, 6.30 and 9.78 uA at slow, typical and fast (top bench,
+schematic).
+
+======================== ============ ========= ======= ======= ======= =====================================
+Device                   W / L (um)   Current   IC slow IC tt   IC fast Bound that sets it
+======================== ============ ========= ======= ======= ======= =====================================
+Unit source              0.72 / 8.6   50 nA     2.8     2.9     3.4     match: WL 6.2 um2, sigma 1.6 %
+Unit cascode             1.0 / 0.8    50 nA     0.19    0.20    0.23    start-up: under 1 um2 on VBPC
+Master source (x40)      0.72 / 8.6   2 uA      2.8     2.9     3.4     same as the unit, so they track
+Master cascode (x40)     1.0 / 0.8    2 uA      0.19    0.20    0.23    same as the unit cascode
+Steering switch (unit)   1.0 / 1.2    50 nA     0.28    0.29    0.34    source near 0.5 V, cascode headroom
+Mirror source            25 / 7x0.18  full sc.  0.36    0.44    0.62    compliance and leakage at fast
+Mirror cascode           54 / 0.5     full sc.  0.07    0.08    0.11    compliance at 0.3 V when slow
+Reference 1x device      9 / 4, m 4   1 uA      0.13    0.15    0.21    weak inversion for UT ln 8
+======================== ============ ========= ======= ======= ======= =====================================
+
+The unit currents scale with the reference, which is 24% low at -20 C and
+52% high at 85 C with the 27 C trim code, so the IC at each corner includes
+that drift. The 8x device of the reference pair runs at one eighth of the 1x
+device's IC. The plan sized the mirror source for IC 0.5 at 8.7 uA, but the
+hot full scale came out at 9.78 uA, so its IC at fast is 0.62.
+
+3. Trades
+=========
+
+3.1 Unit matching
+   The unit's sigma is set by the threshold term (2.2 mV um), the current
+   factor term (0.33% um) and the kit's 4 nm width term. At IC 3 and -20 C,
+   gm/I is about 17 /V, so WL = 6.2 um2 with W = 0.72 um gives 0.88 mV,
+   0.13% and 0.56%, or 1.6% in all. The 63 to 64 step then has a sigma near
+   0.18 LSB. A lower IC would raise gm/I and with it the threshold term, and
+   a larger unit would load VBP more.
+
+3.2 Compliance at 0.3 V
+   The unit source keeps its own headroom: at slow its source-drain voltage
+   is 0.23 V against a saturation voltage near 0.15 V, and the cascode has
+   far more. The steering switch saturates with its source near 0.5 V, set
+   by its gate at VSS, which is why the switch runs at IC 0.3. The output
+   stack is the tight one. At 0.3 V on IOUTA the test mux drops about 10 mV,
+   and the mirror source and cascode share the rest. At slow and full scale
+   the source keeps 21 mV and the cascode 17.5 mV above saturation, short of
+   the plan's 30 mV each, while the full scale moves 0.64% over 0.3 to 0.9 V
+   (swing bench, slow, schematic). More margin would need a lower IC, that
+   is more W/L, which leaks more at fast.
+
+3.3 Leakage at fast against compliance
+   At ff and 85 C a long mirror source of W/L 21 leaks about 150 nA at
+   VGS = 0, more than code 1 (69 nA). The sources are therefore stacks of
+   seven segments of L 0.18 um, where the kit's threshold is higher, giving
+   W/L 19.8 and 31.5 um2 of gate. Code 0 gives 6.7 nA at fast (block run,
+   schematic), and the first three steps lie within 0.3 LSB of the endpoint
+   LSB (row low_codes).
+
+3.4 Start-up time
+   VBP carries the gates of 167 unit sources, about 1040 um2. The master is
+   fed 2 uA (1.5 uA at -20 C) and settles within the 10 us ramp. The
+   cascodes stay under 1 um2 each so that VBPC is light, and VBPC has a
+   0.6 pF capacitor to VSS so that it rises from below. The output settles
+   3.3 us after the end of the ramp at slow, the worse of codes 1 and 127
+   (startup bench, slow, schematic).
+
+4. Reference and trim
+=====================
+
+The 1:8 pair runs in weak inversion with its bulks on VSS, so the drop
+across R is UT ln 8 plus a moderate-inversion term, and R was set from the
+ref bench. R is a chain of minimum-length rhigh units, whose fixed head
+resistance does not follow the sheet corner and so narrows the spread of the
+untrimmed current to 0.76 to 1.26 uA over the corners at 27 C (ref bench,
+schematic). The four trim segments weigh 1, 2.04, 4.15 and 8.47 units, the
+span is 1.76 and the largest step at tt is 4.79%. At fast the largest step
+is 5.3%, because gate leakage of the trim switches flows into the chain. The
+best code lies between 1 and 14 at every corner, and the trimmed current is
+within 2.1% of 1 uA.
+
+5. Simulation method
+====================
+
+Every testbench starts from a dead circuit, with VDD at 0 V, and ramps the
+supply in 10 us. Codes, trim codes, supply levels and output voltages are
+then stepped in time, and each is read at the end of its window. Cold
+operating points of the whole circuit at full supply do not always converge
+at the slow corner, and in a sweep of the code they fail now and then at
+every corner. The stability bench needs an operating point for its AC
+analysis, so it writes the state at the end of a power-up transient and
+loads its own deck again with every node voltage as a nodeset.
