@@ -9,7 +9,7 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 
-.PHONY: all netlists cosim clean
+.PHONY: all netlists cosim main signoff clean
 
 all: netlists cosim
 
@@ -36,6 +36,16 @@ cosim: build/cosim/test_sequencer.vvp
 build/cosim/test_sequencer.vvp: rtl/test_sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
+
+# -----------------------------------------------------------------------------
+# Whole circuit at the typical corner, and the full sign-off
+# -----------------------------------------------------------------------------
+
+main: all
+	signoff sim signoff/argbiasdac.toml top --corner tt
+
+signoff: all
+	signoff run signoff/argbiasdac.toml
 
 clean:
 	rm -rf build spec
