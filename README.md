@@ -1,0 +1,113 @@
+<!-- =========================================================================
+     README.md  --  argbiasdac, programmable bias-current DAC
+     ========================================================================= -->
+
+# argbiasdac
+
+argbiasdac is a 7-bit programmable bias-current source for the receiver of a
+duty-cycled sensor-network radio, on IHP SG13G2 with sg13_lv MOS and rhigh
+resistors. It sinks 50 nA per LSB, 6.35 uA at full scale, into each of two
+output pins (IOUTA, IOUTB) that receiver blocks bias from between 0.3 and
+0.9 V. A trimmed beta-multiplier reference sets the scale, a cascoded
+binary-weighted array of PMOS unit sources in moderate inversion makes the
+code's current, and an NMOS output mirror with a regulated input copies it
+1:1 into both branches. In test mode a transmission-gate mux routes either
+branch to a pad, and a SystemVerilog test sequencer steps the codes and
+branch selects from the tester clock.
+
+```
+            TRIM[3:0]
+               |
+VDD --+--[reference]--IREF_CB--[cascode_bias]--VBPC, VBNC, VSUM, IBOTA
+      |   beta multiplier     |
+      |   start-up, trim      +--IREF_DAC 2 uA--> master (40 units) --VBP
+      |                                              |
+      |    [dac_array] 127 PMOS units + cascodes <---+  VBP, VBPC
+      |          | BIT0..BIT6
+      |    [dac_switch] steering pairs, drivers <--- CODE[6:0]
+      |          | SUM                       | DUMP --> pin DUMP
+      |    [output_mirror] regulated input, 1:1, cascoded <--- VBNC, VSUM
+      |          | BRA          | BRB
+      |    [test_mux] transmission gates <--- TEST, SEL
+      |          |         |         |
+      |       IOUTA      IOUTB      PAD
+      |
+ TCLK, TRST_N, TEST, WALK, CODE_IN[6:0] --> [test_sequencer] (SystemVerilog)
+                                             --> CODE[6:0], SEL, DONE
+```
+
+## Results
+
+The table gives every row of the specification with the worst figure over
+the corners that the row names: tt (1.20 V, 27 C), slow (ss, 1.08 V, -20 C,
+rhigh wcs) and fast (ff, 1.32 V, 85 C, rhigh bcs). Every figure comes from
+`signoff run signoff/argbiasdac.toml` on the schematic netlists with
+estimated wire loads; nothing is extracted yet.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Reference current, default trim code, 27 C | 0.7 to 1.3 uA | 1.259 uA | fast | schematic |
+| Reference current, best trim code, 27 C | 0.95 to 1.05 uA | 0.979 uA | slow | schematic |
+| Reference start-up on a 1 ms ramp (von) | at most 1.08 V | 0.718 V | fast | schematic |
+| DNL, 20 mismatch samples | at most 0.7 LSB | 0.41 LSB | slow | schematic |
+| INL, 20 mismatch samples | at most 1 LSB | 0.65 LSB | slow | schematic |
+| DNL, stretch | at most 0.5 LSB | 0.41 LSB | slow | schematic |
+| Full-scale change, output 0.3 to 0.9 V | at most 2% | 0.64% | slow | schematic |
+| Full-scale change, supply 1.08 to 1.32 V | at most 2% | 0.73% | slow | schematic |
+| Settling after a 10 us supply ramp, codes 1 and 127 | at most 5 us | 3.29 us | slow | schematic |
+| Supply current at code zero | at most 6 uA | 4.69 uA | tt | schematic |
+| Pad against branch, full scale, -20 to 85 C | at most 2% | 0.0003% | fast, 85 C | schematic |
+| Phase margin of the mirror loop, codes 1 and 127 | at least 45 deg | 58.9 deg | fast | schematic |
+| Whole circuit, full scale at the pad | 6.03 to 6.67 uA | 6.298 uA | tt | schematic |
+| Whole circuit, codes more than 1 LSB off | 0 | 0 | every corner | schematic |
+| Steps from code 0 to 3 (own row) | at most 0.3 LSB | 0.09 LSB | fast | schematic |
+| Model against the extracted array | at most 2% | not built | | |
+| Sequencer bench, reset test, flow | 0 failures, no slack | not built | | |
+
+The open items, each with its reason, are in `signoff/pending`. The design's
+inversion coefficients and trades are in `doc/design_notes.rst`, the review
+of the plan in `doc/design_review.rst`, and the failures met on the way in
+`doc/failures.rst`.
+
+## Running
+
+The main job is the whole circuit with the sequencer at the typical corner:
+
+```
+make main
+```
+
+It builds the netlists and the co-simulated sequencer, then runs
+`signoff sim signoff/argbiasdac.toml top --corner tt`. The tests of the
+project's own measurement scripts are run with:
+
+```
+make test
+```
+
+Its last line reads `N passed, N failed`. `make signoff` runs the full
+sign-off, and `.ci/run` does all of it from a clean clone.
+
+## Tools
+
+The project needs signoff, the sign-off command installed on this machine
+(`signoff help`). It judges every row, and only a last line of SIGNOFF PASS
+is signed off; SIGNOFF OPEN means that all that failed is on the pending
+list. The builds use xschem, ngspice 45 with the kit's OSDI models, Icarus
+Verilog for ngspice's d_cosim, tclsh with tcltest and GNU make, with the IHP
+SG13G2 kit under `$PDK_ROOT`.
+
+## Contents
+
+The sources are laid out as follows.
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells, one schematic each |
+| `spice/` | the hand-written top level and its estimated wire loads |
+| `rtl/` | the test sequencer |
+| `bench/` | ngspice testbenches and their shared harness |
+| `meas/` | measurement scripts that benches run after ngspice |
+| `tests/` | tests of those scripts, their cases and the planted faults |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design notes, design review and design failures |
