@@ -29,7 +29,7 @@ end
 alter vcode_select dc = 127
 alter @vcode_select[pwl] = points
 save vloada#branch
-tran 1u 1300u
+tran 0.1u 1300u
 
 let current = -i(vloada)
 let window = 10e-6

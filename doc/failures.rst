@@ -158,8 +158,28 @@ that failed, its cause and the fix that went into the design.
    test mode with A and test mode with B are three separate power-up
    transients.
 
-4.4 Stale reading after a failed operating point
+4.4 Coarse time steps during power-up
+   With the linearity transient at a 1 us step limit, one run in 60 stopped
+   with "timestep too small" during the supply ramp (slow sample 15 at
+   8.65 us, fast sample 15 at 5.19 us). A limit of 0.1 us passed both, as
+   did all 60 runs of an earlier full sign-off. Fix: every transient over
+   the 10 us supply ramp keeps its step at 0.1 us or less.
+
+4.5 Stale reading after a failed operating point
    In the first linearity loop a failed operating point left the previous
    code's current in the vector, and the deck wrote it again. The error
    lines voided the run, as they should. Fix: the readings now come from one
    transient, in which a failed time step ends the run.
+
+5. Unit array
+=============
+
+5.1 DNL and INL from a shared width draw
+   With one device a bit (m = 1 to 64), DNL reached 0.79 LSB at the 63 to
+   64 step and INL 1.24 LSB at slow over 20 samples (linearity, schematic).
+   The kit divides the threshold and current-factor mismatch by sqrt(m), but
+   draws the 4 nm width term once for the whole device, so bit 6 carried 64
+   times one unit's width error instead of 8 times. Fix: the sources of bits
+   2 to 6 are placed in fours, which leaves the width term twice the real
+   one and keeps the netlist small; DNL is now 0.41 LSB and INL 0.65 LSB at
+   worst.

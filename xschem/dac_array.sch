@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {==============================================
-dac_array.sch  Binary-weighted cascoded PMOS unit array
-==============================================} -400 -500 0 0 0.3 0.3 {}
+T {==========================================================
+dac_array.sch  --  binary-weighted cascoded PMOS unit array
+==========================================================} -400 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -350 0 0 {name=p1 lab=VDD}
 C {ipin.sym} -400 -320 0 0 {name=p2 lab=VBP}
 C {ipin.sym} -400 -290 0 0 {name=p3 lab=VBPC}

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {----------------------------------------------------------
+T {==========================================================
 output_mirror.sch  --  regulated input, two cascoded 1:1 branches
-----------------------------------------------------------} -40 -260 0 0 0.35 0.35 {}
+==========================================================} -40 -260 0 0 0.35 0.35 {}
 C {iopin.sym} -400 -160 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -140 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -120 0 0 {name=p3 lab=SUM}

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {==============================================
-reference.sch  Trimmed beta-multiplier current reference
-==============================================} -700 -1400 0 0 0.3 0.3 {}
+T {==========================================================
+reference.sch  --  trimmed beta-multiplier current reference
+==========================================================} -700 -1400 0 0 0.3 0.3 {}
 C {iopin.sym} -700 -1250 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -700 -1220 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -700 -1190 0 0 {name=p3 lab=TRIM0}

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {==============================================
-test_mux.sch  Branch routing to the pins and the test pad
-==============================================} -400 -600 0 0 0.3 0.3 {}
+T {==========================================================
+test_mux.sch  --  branch routing to the pins and the test pad
+==========================================================} -400 -600 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -450 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -420 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -390 0 0 {name=p3 lab=TEST}
