@@ -22,8 +22,10 @@ vinject vsum_ota vsum_bias dc 0 ac 1
 * A cold operating point of the whole circuit does not converge at the slow
 * corner, so the state is written out with wrnodev, and the run's own deck
 * (run.sp, as signoff names it) is loaded again with that state as nodesets.
+* The second code starts again from a dead supply in the reloaded deck.
 foreach code 127 1
   alterparam code = $code
+  alterparam supply_dc = 0
   reset
   tran 0.1u 40u
   wrnodev live_state.txt
