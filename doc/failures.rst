@@ -165,7 +165,15 @@ that failed, its cause and the fix that went into the design.
    did all 60 runs of an earlier full sign-off. Fix: every transient over
    the 10 us supply ramp keeps its step at 0.1 us or less.
 
-4.5 Stale reading after a failed operating point
+4.5 Floating nodes at code steps
+   With the 0.1 us step, 2 of 60 linearity runs still stopped with
+   "timestep too small" at slow, each halfway through a 20 ns code edge
+   (slow sample 4 at 1199.99 us). A larger gmin did not help. A shunt of
+   1 Tohm from every node to ground (rshunt) let the same sample finish, as
+   did 5 ns edges. Fix: rshunt = 1e12 in the sign-off options; it draws
+   under 1 pA from any node, under 1e-4 LSB.
+
+4.6 Stale reading after a failed operating point
    In the first linearity loop a failed operating point left the previous
    code's current in the vector, and the deck wrote it again. The error
    lines voided the run, as they should. Fix: the readings now come from one
