@@ -116,4 +116,7 @@ operating points of the whole circuit at full supply do not always converge
 at the slow corner, and in a sweep of the code they fail now and then at
 every corner. The stability bench needs an operating point for its AC
 analysis, so it writes the state at the end of a power-up transient and
-loads its own deck again with every node voltage as a nodeset.
+loads its own deck again with every node voltage as a nodeset. Transients
+over the supply ramp keep their step at 0.1 us or less, and every node has
+1 Tohm to ground (ngspice's rshunt), which draws under 1 pA and keeps code
+steps at slow from stopping the solver.
