@@ -2,16 +2,17 @@
 # Makefile  --  argbiasdac netlists, tests and sign-off
 # =============================================================================
 
-PDK_ROOT ?= /opt/pdk
-PDK      := ihp-sg13g2
+PDK_ROOT   ?= /opt/pdk
+PDK        := ihp-sg13g2
+PYTHON_EXE ?= python3
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 
-.PHONY: all netlists cosim main signoff clean
+.PHONY: all netlists cosim layout plots main signoff clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 # -----------------------------------------------------------------------------
 # Netlists from xschem
@@ -36,6 +37,21 @@ cosim: build/cosim/test_sequencer.vvp
 build/cosim/test_sequencer.vvp: rtl/test_sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
+
+# -----------------------------------------------------------------------------
+# Drawn unit array, and its picture
+# -----------------------------------------------------------------------------
+
+layout: build/layout/dac_array.gds
+
+build/layout/dac_array.gds: layout/dac_array.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $< $@
+
+plots: doc/dac_array_layout.png
+
+doc/dac_array_layout.png: layout/dac_array_plot.py build/layout/dac_array.gds
+	$(PYTHON_EXE) $< build/layout/dac_array.gds $@
 
 # -----------------------------------------------------------------------------
 # Whole circuit at the typical corner, and the full sign-off
