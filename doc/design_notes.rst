@@ -120,3 +120,79 @@ loads its own deck again with every node voltage as a nodeset. Transients
 over the supply ramp keep their step at 0.1 us or less, and every node has
 1 Tohm to ground (ngspice's rshunt), which draws under 1 pA and keeps code
 steps at slow from stopping the solver.
+
+6. Layout of the unit array
+===========================
+
+The array is drawn by a KLayout script with the kit's sg13_lv_pmos PCells
+(`make layout`), and its picture is made by `make plots`.
+
+.. image:: dac_array_layout.png
+   :width: 640
+
+6.1 Sites and placement
+   Every site is 11.0 um wide and 7.9 um high and holds one unit source
+   (0.72 / 8.6 um) with its cascode (1.0 / 0.8 um) below the source's drain
+   end, in one column. The grid has 14 columns and 16 rows. The core of 12
+   by 14 sites holds the 40 master units, the 127 bit units and one spare,
+   and a ring of shorted dummies one site deep surrounds it, so every unit
+   has the same orientation and the same neighbours. The master and bits 1
+   to 6 are placed in pairs that are point-symmetric about the centre of
+   the core. The bit-0 unit lies beside the centre and the spare across
+   from it. Each bit's pairs are dealt out from the centre outwards in
+   proportion to the bit's weight, so every group has its centroid at the
+   centre and nearly the same mean square distance from it.
+
+6.2 Wiring
+   Three Metal1 stubs run down every site (source gate, cascode gate and
+   cascode drain) across the Metal2 tracks of its row, and one Via1 on each
+   picks its net. VBP and VBPC run along every row of the core, and each bit
+   has a track in the rows that hold its units. Metal3 risers at the left
+   edge join the tracks of each net and end at the bottom edge in the pins.
+   A dummy ties its gates, its drain and its midpoint to VDD. One NWell
+   covers the array, and an ntap ring ties it to VDD.
+
+   Two rules of the kit shape the rows. Every row carries its own ntap strip
+   under its VDD rail, because the ring alone leaves the middle of the core
+   about 70 um from a tie and rule LU.a allows 20 um. Every row also has
+   one pSD strip over its devices, because the PCells' own pSD of a cascode
+   and of the next site's source come 0.18 um apart (pSD.b asks 0.31 um).
+
+The pins are on Metal3, 0.3 um wide, at the bottom edge of the cell
+(y = -2.0 um), and are listed in the following table with the centre of
+each riser from the cell's origin, which is the lower left corner of the
+site grid.
+
+====== ======== ======== ===========================================
+Pin    Layer    x (um)   Net
+====== ======== ======== ===========================================
+VDD    Metal3   -1.5     supply, NWell, sources, dummies
+VBP    Metal3   -2.1     source gates and master drain
+VBPC   Metal3   -2.7     cascode gates
+BIT0   Metal3   -3.3     cascode drain of bit 0
+BIT1   Metal3   -3.9     cascode drains of bit 1
+BIT2   Metal3   -4.5     cascode drains of bit 2
+BIT3   Metal3   -5.1     cascode drains of bit 3
+BIT4   Metal3   -5.7     cascode drains of bit 4
+BIT5   Metal3   -6.3     cascode drains of bit 5
+BIT6   Metal3   -6.9     cascode drains of bit 6
+====== ======== ======== ===========================================
+
+6.3 Checks and extraction
+   The cell measures 162.2 um by 129.5 um (21,000 um2). The kit's KLayout
+   DRC finds no violation, and Magic and netgen match all 448 devices and
+   the 10 ports (the 114 shorted dummies are dropped from the comparison).
+   The capacitance-only extraction keeps the junction areas and perimeters
+   of every active device and adds 982 capacitors, 3.14 pF of wiring in
+   all. The following table gives the wiring capacitance on each port's
+   net, coupling included.
+
+====== ========== ====== ==========
+Net    Wiring     Net    Wiring
+====== ========== ====== ==========
+BIT0   35 fF      BIT5   709 fF
+BIT1   57 fF      BIT6   884 fF
+BIT2   108 fF     VBP    1420 fF
+BIT3   192 fF     VBPC   747 fF
+BIT4   451 fF     VDD    1612 fF
+====== ========== ====== ==========
