@@ -6,6 +6,14 @@
 * bit currents. Every bit is switched into SUM, which the output mirror holds
 * at VSUM, and each bit line passes a zero-volt meter.
 
+* The blocks around the array are their schematics. They are included here
+* rather than listed as cells, because the array's configuration signs off
+* the drawn array alone.
+.include ../build/netlist/reference.spice
+.include ../build/netlist/cascode_bias.spice
+.include ../build/netlist/dac_switch.spice
+.include ../build/netlist/output_mirror.spice
+
 * supply, ramped up in 10 us from a dead circuit
 vsupply VDD 0 dc 0 pwl(0 0 10u {vdd})
 
