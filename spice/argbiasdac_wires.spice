@@ -2,15 +2,15 @@
 * argbiasdac_wires.spice  --  estimated wire loads between the blocks
 * =============================================================================
 * Each value is the route's estimated length at 0.1 fF/um on Metal2 and Metal3
-* over substrate, fringe included.
+* over substrate, fringe included. VBP and VBPC run along the rows of the
+* drawn array, whose extracted netlist carries them, so they have no estimate
+* here. The bit lines keep theirs, from the array's pins to the switches.
 
 .subckt argbiasdac_wires VSS IREF_CB VBP VBPC VBNC VSUM IBOTA BIT0 BIT1 BIT2
 + BIT3 BIT4 BIT5 BIT6 SUM BRA BRB
 
-* bias routes, reference to array and mirror
+* bias routes between the reference, cascode_bias and the mirror
 cwire_iref_cb IREF_CB VSS 15f
-cwire_vbp     VBP     VSS 30f
-cwire_vbpc    VBPC    VSS 40f
 cwire_vbnc    VBNC    VSS 20f
 cwire_vsum    VSUM    VSS 15f
 cwire_ibota   IBOTA   VSS 15f
