@@ -57,3 +57,33 @@ clean:
 .PHONY: test
 test:
 	tclsh tests/all.tcl
+
+# -----------------------------------------------------------------------------
+# Crossing corners, outside CI
+# -----------------------------------------------------------------------------
+# Each block's shortest testbench at the corners where process, supply,
+# temperature and passives cross. Slow and cold is the slow corner, which CI
+# already runs. A run that misses a row still leaves its table, so its exit
+# status is ignored here, and meas/crossings.tcl fails on a row with no
+# figure. More benches go into CROSSING_BENCHES.
+
+CROSSING_CONFIG  := crossings/crossings.toml
+CROSSING_CORNERS := fast_1v08 slow_bcs fast_wcs
+CROSSING_BENCHES := ref ref_startup startup stability swing supply linearity iq testmode
+CROSSING_TABLES  := $(CROSSING_CORNERS:%=build/crossings/%/spec/table.md)
+
+.PHONY: crossings
+crossings: build/crossings/table.md
+
+build/crossings/table.md: $(CROSSING_TABLES) meas/crossings.tcl
+	tclsh meas/crossings.tcl $(CROSSING_TABLES) > $@.new; status=$$?; \
+	    cat $@.new; test $$status -eq 0 && mv $@.new $@
+
+CROSSING_INPUTS  := $(NETLISTS) $(wildcard bench/* spice/* signoff/*.toml) \
+                    $(filter-out meas/crossings.tcl,$(wildcard meas/*.tcl)) $(CROSSING_CONFIG)
+
+build/crossings/%/spec/table.md: $(CROSSING_INPUTS)
+	@mkdir -p build/crossings
+	-signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $* --samples 0 \
+	    --out build/crossings/$* -j 2 > build/crossings/$*.log 2>&1
+	@tail -n 3 build/crossings/$*.log
