@@ -14,7 +14,7 @@ C {opin.sym} -400 -100 0 0 {name=p4 lab=VBPC}
 C {opin.sym} -400 -80 0 0 {name=p5 lab=VBNC}
 C {opin.sym} -400 -60 0 0 {name=p6 lab=VSUM}
 C {iopin.sym} -400 -40 0 0 {name=p7 lab=IBOTA}
-T {IBOTA sinks 50 nA (typical) from the OTA bias diode
+T {IBOTA sinks 100 nA (typical) from the OTA bias diode
 of output_mirror. It scales with the reference current.} -400 20 0 0 0.2 0.2 {}
 T {Input diode and mirrors
 ---------------------------} 0 -120 0 0 0.3 0.3 {}
@@ -156,12 +156,12 @@ C {lab_pin.sym} 880 380 0 0 {name=l86 lab=nref}
 C {lab_pin.sym} 920 410 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 920 380 0 1 {name=l88 lab=VSS}
 T {VBPC branch sink} 940 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=M23 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=M23 l=8u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 470 0 1 {name=l89 lab=IBOTA}
 C {lab_pin.sym} 880 500 0 0 {name=l90 lab=nref}
 C {lab_pin.sym} 920 530 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 920 500 0 1 {name=l92 lab=VSS}
-T {IBOTA sink, 50 nA} 940 490 0 0 0.2 0.2 {}
+T {IBOTA sink, 100 nA} 940 490 0 0 0.2 0.2 {}
 T {VBPC: unit replica under cascode replica diode
 --------------------------------------------------} 1300 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M24 l=60u w=0.72u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

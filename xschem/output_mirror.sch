@@ -174,20 +174,20 @@ C {lab_pin.sym} 1720 30 0 1 {name=l101 lab=s1}
 C {lab_pin.sym} 1680 0 0 0 {name=l102 lab=IBOTA}
 C {lab_pin.sym} 1720 -30 0 1 {name=l103 lab=VDD}
 C {lab_pin.sym} 1720 0 0 1 {name=l104 lab=VDD}
-T {tail, 50 nA} 1740 -10 0 0 0.2 0.2 {}
+T {tail, 100 nA} 1740 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=M27 l=1u w=0.5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 1 {name=l105 lab=s2}
 C {lab_pin.sym} 1980 0 0 0 {name=l106 lab=IBOTA}
 C {lab_pin.sym} 2020 -30 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 2020 0 0 1 {name=l108 lab=VDD}
-T {tail, 50 nA} 2040 -10 0 0 0.2 0.2 {}
+T {tail, 100 nA} 2040 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1850 120 0 0 {name=R1 w=0.5u l=1200u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1850 90 0 1 {name=l109 lab=s1}
 C {lab_pin.sym} 1850 150 0 1 {name=l110 lab=s2}
 T {3.3 Mohm: OTA gm near 0.5 uS} 1880 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 240 0 0 {name=M28 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 270 0 1 {name=l111 lab=d1}
-C {lab_pin.sym} 1680 240 0 0 {name=l112 lab=SUM}
+C {lab_pin.sym} 1680 240 0 0 {name=l112 lab=sum_sense}
 C {lab_pin.sym} 1720 210 0 1 {name=l113 lab=s1}
 C {lab_pin.sym} 1720 240 0 1 {name=l114 lab=VDD}
 T {pair, weak inversion} 1740 230 0 0 0.2 0.2 {}
@@ -197,49 +197,49 @@ C {lab_pin.sym} 1980 240 0 0 {name=l116 lab=VSUM}
 C {lab_pin.sym} 2020 210 0 1 {name=l117 lab=s2}
 C {lab_pin.sym} 2020 240 0 1 {name=l118 lab=VDD}
 T {pair, weak inversion} 2040 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 400 0 0 {name=M30 l=0.15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 400 0 0 {name=M30 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 370 0 1 {name=l119 lab=d1}
 C {lab_pin.sym} 1680 400 0 0 {name=l120 lab=d1}
 C {lab_pin.sym} 1720 430 0 1 {name=l121 lab=n3_1}
 C {lab_pin.sym} 1720 400 0 1 {name=l122 lab=VSS}
-T {load diode, short L stays saturated hot} 1740 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 480 0 0 {name=M31 l=0.15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {load diode, 4 x 0.3 um: OTA gain at code 0} 1740 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 480 0 0 {name=M31 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 450 0 1 {name=l123 lab=n3_1}
 C {lab_pin.sym} 1680 480 0 0 {name=l124 lab=d1}
 C {lab_pin.sym} 1720 510 0 1 {name=l125 lab=n3_2}
 C {lab_pin.sym} 1720 480 0 1 {name=l126 lab=VSS}
 T {segment 2 of 4} 1740 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 560 0 0 {name=M32 l=0.15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 560 0 0 {name=M32 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 530 0 1 {name=l127 lab=n3_2}
 C {lab_pin.sym} 1680 560 0 0 {name=l128 lab=d1}
 C {lab_pin.sym} 1720 590 0 1 {name=l129 lab=n3_3}
 C {lab_pin.sym} 1720 560 0 1 {name=l130 lab=VSS}
 T {segment 3 of 4} 1740 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 640 0 0 {name=M33 l=0.15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 640 0 0 {name=M33 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 610 0 1 {name=l131 lab=n3_3}
 C {lab_pin.sym} 1680 640 0 0 {name=l132 lab=d1}
 C {lab_pin.sym} 1720 670 0 1 {name=l133 lab=VSS}
 C {lab_pin.sym} 1720 640 0 1 {name=l134 lab=VSS}
 T {segment 4 of 4} 1740 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M34 l=0.15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M34 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 1 {name=l135 lab=ng}
 C {lab_pin.sym} 1980 400 0 0 {name=l136 lab=d1}
 C {lab_pin.sym} 2020 430 0 1 {name=l137 lab=n4_1}
 C {lab_pin.sym} 2020 400 0 1 {name=l138 lab=VSS}
 T {load output, matches diode} 2040 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 480 0 0 {name=M35 l=0.15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 480 0 0 {name=M35 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 450 0 1 {name=l139 lab=n4_1}
 C {lab_pin.sym} 1980 480 0 0 {name=l140 lab=d1}
 C {lab_pin.sym} 2020 510 0 1 {name=l141 lab=n4_2}
 C {lab_pin.sym} 2020 480 0 1 {name=l142 lab=VSS}
 T {segment 2 of 4} 2040 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 560 0 0 {name=M36 l=0.15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 560 0 0 {name=M36 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 530 0 1 {name=l143 lab=n4_2}
 C {lab_pin.sym} 1980 560 0 0 {name=l144 lab=d1}
 C {lab_pin.sym} 2020 590 0 1 {name=l145 lab=n4_3}
 C {lab_pin.sym} 2020 560 0 1 {name=l146 lab=VSS}
 T {segment 3 of 4} 2040 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 640 0 0 {name=M37 l=0.15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 640 0 0 {name=M37 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 610 0 1 {name=l147 lab=n4_3}
 C {lab_pin.sym} 1980 640 0 0 {name=l148 lab=d1}
 C {lab_pin.sym} 2020 670 0 1 {name=l149 lab=VSS}
@@ -252,32 +252,32 @@ C {lab_pin.sym} 2420 30 0 1 {name=l151 lab=wu}
 C {lab_pin.sym} 2380 0 0 0 {name=l152 lab=IBOTA}
 C {lab_pin.sym} 2420 -30 0 1 {name=l153 lab=VDD}
 C {lab_pin.sym} 2420 0 0 1 {name=l154 lab=VDD}
-T {2.5 nA threshold} 2440 -10 0 0 0.2 0.2 {}
+T {5 nA threshold} 2440 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=M39 l=1u w=0.5u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 30 0 1 {name=l155 lab=bu}
 C {lab_pin.sym} 2680 0 0 0 {name=l156 lab=IBOTA}
 C {lab_pin.sym} 2720 -30 0 1 {name=l157 lab=VDD}
 C {lab_pin.sym} 2720 0 0 1 {name=l158 lab=VDD}
-T {limits the aid to 100 nA} 2740 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 160 0 0 {name=M40 l=0.15u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {limits the aid to 200 nA} 2740 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 160 0 0 {name=M40 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 130 0 1 {name=l159 lab=wu}
 C {lab_pin.sym} 2380 160 0 0 {name=l160 lab=d1}
 C {lab_pin.sym} 2420 190 0 1 {name=l161 lab=n5_1}
 C {lab_pin.sym} 2420 160 0 1 {name=l162 lab=VSS}
 T {quarter copy of pair current} 2440 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 240 0 0 {name=M41 l=0.15u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 240 0 0 {name=M41 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 210 0 1 {name=l163 lab=n5_1}
 C {lab_pin.sym} 2380 240 0 0 {name=l164 lab=d1}
 C {lab_pin.sym} 2420 270 0 1 {name=l165 lab=n5_2}
 C {lab_pin.sym} 2420 240 0 1 {name=l166 lab=VSS}
 T {segment 2 of 4} 2440 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 320 0 0 {name=M42 l=0.15u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 320 0 0 {name=M42 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 290 0 1 {name=l167 lab=n5_2}
 C {lab_pin.sym} 2380 320 0 0 {name=l168 lab=d1}
 C {lab_pin.sym} 2420 350 0 1 {name=l169 lab=n5_3}
 C {lab_pin.sym} 2420 320 0 1 {name=l170 lab=VSS}
 T {segment 3 of 4} 2440 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=M43 l=0.15u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=M43 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 370 0 1 {name=l171 lab=n5_3}
 C {lab_pin.sym} 2380 400 0 0 {name=l172 lab=d1}
 C {lab_pin.sym} 2420 430 0 1 {name=l173 lab=VSS}
@@ -308,7 +308,7 @@ C {lab_pin.sym} 3120 30 0 1 {name=l187 lab=wd}
 C {lab_pin.sym} 3080 0 0 0 {name=l188 lab=IBOTA}
 C {lab_pin.sym} 3120 -30 0 1 {name=l189 lab=VDD}
 C {lab_pin.sym} 3120 0 0 1 {name=l190 lab=VDD}
-T {20 nA threshold} 3140 -10 0 0 0.2 0.2 {}
+T {40 nA threshold} 3140 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 0 0 0 {name=M48 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 30 0 1 {name=l191 lab=gd}
 C {lab_pin.sym} 3380 0 0 0 {name=l192 lab=wd}
@@ -321,25 +321,25 @@ C {lab_pin.sym} 3380 160 0 0 {name=l196 lab=VDD}
 C {lab_pin.sym} 3420 190 0 1 {name=l197 lab=VSS}
 C {lab_pin.sym} 3420 160 0 1 {name=l198 lab=VSS}
 T {keeps gd low when idle} 3440 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 160 0 0 {name=M50 l=0.15u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 160 0 0 {name=M50 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 130 0 1 {name=l199 lab=wd}
 C {lab_pin.sym} 3080 160 0 0 {name=l200 lab=d1}
 C {lab_pin.sym} 3120 190 0 1 {name=l201 lab=n6_1}
 C {lab_pin.sym} 3120 160 0 1 {name=l202 lab=VSS}
 T {quarter copy of pair current} 3140 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 240 0 0 {name=M51 l=0.15u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 240 0 0 {name=M51 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 210 0 1 {name=l203 lab=n6_1}
 C {lab_pin.sym} 3080 240 0 0 {name=l204 lab=d1}
 C {lab_pin.sym} 3120 270 0 1 {name=l205 lab=n6_2}
 C {lab_pin.sym} 3120 240 0 1 {name=l206 lab=VSS}
 T {segment 2 of 4} 3140 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 320 0 0 {name=M52 l=0.15u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 320 0 0 {name=M52 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 290 0 1 {name=l207 lab=n6_2}
 C {lab_pin.sym} 3080 320 0 0 {name=l208 lab=d1}
 C {lab_pin.sym} 3120 350 0 1 {name=l209 lab=n6_3}
 C {lab_pin.sym} 3120 320 0 1 {name=l210 lab=VSS}
 T {segment 3 of 4} 3140 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 400 0 0 {name=M53 l=0.15u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 400 0 0 {name=M53 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 370 0 1 {name=l211 lab=n6_3}
 C {lab_pin.sym} 3080 400 0 0 {name=l212 lab=d1}
 C {lab_pin.sym} 3120 430 0 1 {name=l213 lab=VSS}
@@ -365,11 +365,22 @@ C {lab_pin.sym} 3720 320 0 1 {name=l226 lab=VSS}
 T {segment 3 of 3} 3740 310 0 0 0.2 0.2 {}
 T {Miller compensation
 -----------------------} 1400 800 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 900 0 0 {name=C1 model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 900 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 870 0 1 {name=l227 lab=SUM}
 C {lab_pin.sym} 1400 930 0 1 {name=l228 lab=cz}
-T {0.34 pF} 1430 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1400 1040 0 0 {name=R2 w=0.5u l=300u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {0.15 pF} 1430 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1400 1040 0 0 {name=R2 w=0.5u l=400u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1010 0 1 {name=l229 lab=cz}
 C {lab_pin.sym} 1400 1070 0 1 {name=l230 lab=ng}
-T {0.8 Mohm, cancels the code-1 RHP zero} 1430 1030 0 0 0.2 0.2 {}
+T {1.1 Mohm, cancels the code-1 RHP zero} 1430 1030 0 0 0.2 0.2 {}
+T {SUM keeper
+-------------} 2000 800 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 2000 900 0 0 {name=R3 w=0.5u l=1820u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 870 0 1 {name=l231 lab=SUM}
+C {lab_pin.sym} 2000 930 0 1 {name=l232 lab=VSUM}
+T {5 Mohm: holds SUM at VSUM at code 0} 2030 890 0 0 0.2 0.2 {}
+C {vsource.sym} 2400 900 0 0 {name=Vsense value=0}
+C {lab_pin.sym} 2400 870 0 1 {name=l233 lab=SUM}
+C {lab_pin.sym} 2400 930 0 1 {name=l234 lab=sum_sense}
+T {loop break: the stability testbench
+injects here, in series with the OTA gate} 2430 890 0 0 0.2 0.2 {}
