@@ -2,18 +2,17 @@
 * =============================================================================
 * stability.sp  --  phase margin of the SUM regulation loop
 * =============================================================================
-* The loop is broken by Middlebrook voltage injection in series with the
-* OTA's VSUM input, in the whole circuit after the trim search. Both OTA
-* inputs are gates, so the return ratio is -v(SUM) / (v(SUM) - v(VSUM pin)),
-* as for a break at the SUM input.
+* The loop is broken by Middlebrook voltage injection at the output mirror's
+* own break point, Vsense, in series with the OTA's SUM gate, in the whole
+* circuit after the trim search. The gate side draws no current. The SUM
+* keeper pulls VSUM along with SUM, so the loop's variable is SUM - VSUM and
+* the return ratio is -(v(SUM) - v(VSUM)) / (v(sum_sense) - v(VSUM)).
 
 .include harness.spice
 .include static_pins.spice
 
 xdut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
-+ TEST SEL IOUTA IOUTB PAD DUMP IREF_CB IREF_CB IREF_DAC IREF_DAC
-+ vsum_bias vsum_ota argbiasdac_core
-vinject vsum_ota vsum_bias dc 0 ac 1
++ TEST SEL IOUTA IOUTB PAD DUMP argbiasdac
 
 .include trim_search.spice
 
@@ -32,8 +31,9 @@ foreach code 127 1
   shell tclsh $ROOT/bench/resume_state.tcl run.sp live_state.txt ac_deck.sp code=$code trim_code=$trim_code supply_dc=$vsup
   source ac_deck.sp
 
+  alter @v.xdut.xcore.xoutput_mirror.vsense[acmag] = 1
   ac dec 40 1 100meg
-  let loop_gain = -v(xdut.sum) / (v(xdut.sum) - v(vsum_ota))
+  let loop_gain = -(v(xdut.xcore.sum) - v(xdut.vsum)) / (v(xdut.xcore.xoutput_mirror.sum_sense) - v(xdut.vsum))
   let magnitude = db(loop_gain)
   let phase = 180 / pi * cph(loop_gain)
   meas ac gain_code find magnitude at=10
