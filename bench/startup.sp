@@ -1,9 +1,11 @@
 * argbiasdac output settling after power-up
 * =============================================================================
-* startup.sp  --  settling after a 10 us supply ramp, codes 127 and 1
+* startup.sp  --  settling after a 10 us supply ramp, codes 1 and 127
 * =============================================================================
-* Each run starts from a dead circuit (VDD at 0 V), and settle_us is the
-* later of codes 1 and 127. The final value is the mean of the last 5 us.
+* Each code starts from a dead circuit (VDD at 0 V) and is held for 50 us
+* after the ramp. The final value is the mean of the last 5 us. The output has
+* settled once it stays within 10% of that value, and settle_us is the later
+* of the two codes, counted from the end of the ramp.
 
 .include harness.spice
 .include static_pins.spice
@@ -12,40 +14,42 @@ xdut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 .include trim_search.spice
 
 .control
-* code 1, then code 127, each from power-up; the final value is the mean of
-* the last 5 us of a 60 us run
-alter vcode_select dc = 1
-save vloada#branch
-tran 20n 60u
-let current = -i(vloada)
-meas tran final_one avg current from=55u to=60u
-let threshold = 0.9 * final_one
-meas tran reach_one when current=$&threshold rise=last
-let settle_one = reach_one - 10e-6
-set settle_one = "$&settle_one"
-
-alter vcode_select dc = 127
-tran 20n 60u
-let current = -i(vloada)
-meas tran final_full avg current from=55u to=60u
-let threshold = 0.9 * final_full
-meas tran reach_full when current=$&threshold rise=last
-let settle_full = reach_full - 10e-6
-
-* an output already settled before the ramp's end counts as 0 us
-let settle_us = 0
-if settle_full > settle_us
-  let settle_us = settle_full
+* The last exit from the 10% band after the ramp is the settling time, and an
+* output that never leaves the band after the ramp counts as 0 us.
+foreach code 1 127
+  alter vcode_select dc = $code
+  save vloada#branch
+  tran 20n 60u
+  let current = -i(vloada)
+  let final = -1
+  meas tran final avg current from=55u to=60u
+  let peak = -1
+  meas tran peak max current from=0 to=60u
+  let deviation = abs(current - final)
+  let band = 0.1 * final
+  let last_out = -1
+  meas tran last_out when deviation=$&band cross=last from=10u to=60u
+  let settle = 0
+  if last_out > 10e-6
+    let settle = last_out - 10e-6
+  end
+  set final_$code = "$&final"
+  set peak_$code = "$&peak"
+  set settle_$code = "$&settle"
 end
-if $settle_one > settle_us
-  let settle_us = $settle_one
+
+let settle_us = $settle_1
+if $settle_127 > settle_us
+  let settle_us = $settle_127
 end
 let settle_us = settle_us * 1e6
 
-if final_full < 2e-6
+if $final_127 < 2e-6 or $final_1 <= 0
   echo "Error: full scale under 2 uA, so the circuit is dead"
 else
-  print settle_us
+  let peak_ratio_1 = $peak_1 / $final_1
+  let peak_ratio_127 = $peak_127 / $final_127
+  print settle_us peak_ratio_1 peak_ratio_127
 end
 .endc
 
