@@ -9,7 +9,7 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 
-.PHONY: all netlists cosim main signoff clean
+.PHONY: all netlists cosim main signoff linearity-full clean
 
 all: netlists cosim
 
@@ -46,6 +46,14 @@ main: all
 
 signoff: all
 	signoff run signoff/argbiasdac.toml
+
+# Sign-off holds each code for the settling time of the code-step bench; this
+# sweep holds every code 10 us over the same 20 samples at every corner.
+JOBS ?= 4
+
+linearity-full: all
+	signoff sim signoff/argbiasdac.toml linearity --at window_us=10 -j $(JOBS) \
+	    --out build/runs/linearity-full
 
 clean:
 	rm -rf build spec

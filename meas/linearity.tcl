@@ -68,14 +68,55 @@ proc linearity::low_steps {dnl {count 3}} {
     return [expr {abs([linearity::worst [lrange $dnl 0 $count-1]])}]
 }
 
+# Rows of code, current_a and current_b split into one sweep per branch
+proc linearity::branches {rows} {
+    set sweeps [dict create]
+    foreach {branch column} {a 1 b 2} {
+        dict set sweeps $branch [linearity::currents [lmap row $rows {
+            list [lindex $row 0] [lindex $row $column]
+        }]]
+    }
+    return $sweeps
+}
+
+# Errors of both branches, each against its own endpoint LSB, and the worse
+# branch's figures
+proc linearity::judge {sweeps} {
+    set result [dict create]
+    set dnl 0.0
+    set inl 0.0
+    set low 0.0
+    foreach branch {a b} {
+        set errors [linearity::errors [dict get $sweeps $branch]]
+        set branch_dnl [expr {abs([linearity::worst [dict get $errors dnl]])}]
+        set branch_inl [expr {abs([linearity::worst [dict get $errors inl]])}]
+        set branch_low [linearity::low_steps [dict get $errors dnl]]
+        dict set result dnl_$branch $branch_dnl
+        dict set result inl_$branch $branch_inl
+        dict set result lsb_$branch [dict get $errors lsb]
+        dict set result unit_error_$branch [lindex [dict get $errors dnl] 0]
+        set dnl [expr {max($dnl, $branch_dnl)}]
+        set inl [expr {max($inl, $branch_inl)}]
+        set low [expr {max($low, $branch_low)}]
+    }
+    dict set result dnl $dnl
+    dict set result inl $inl
+    dict set result low_steps $low
+    return $result
+}
+
 proc linearity::main {} {
-    set rows [table::read [file join [table::run_folder] codes.txt] {code current}]
-    set errors [linearity::errors [linearity::currents $rows]]
-    puts [format "dnl_lsb = %.4f" [expr {abs([linearity::worst [dict get $errors dnl]])}]]
-    puts [format "inl_lsb = %.4f" [expr {abs([linearity::worst [dict get $errors inl]])}]]
-    puts [format "lsb_na = %.3f" [expr {[dict get $errors lsb] * 1e9}]]
-    puts [format "unit_error_pct = %.3f" [expr {[lindex [dict get $errors dnl] 0] * 100}]]
-    puts [format "low_step_error_lsb = %.4f" [linearity::low_steps [dict get $errors dnl]]]
+    set rows [table::read [file join [table::run_folder] codes.txt] {code current_a current_b}]
+    set result [linearity::judge [linearity::branches $rows]]
+    puts [format "dnl_lsb = %.4f" [dict get $result dnl]]
+    puts [format "inl_lsb = %.4f" [dict get $result inl]]
+    puts [format "low_step_error_lsb = %.4f" [dict get $result low_steps]]
+    foreach branch {a b} {
+        puts [format "dnl_%s_lsb = %.4f" $branch [dict get $result dnl_$branch]]
+        puts [format "inl_%s_lsb = %.4f" $branch [dict get $result inl_$branch]]
+        puts [format "lsb_%s_na = %.3f" $branch [expr {[dict get $result lsb_$branch] * 1e9}]]
+        puts [format "unit_error_%s_pct = %.3f" $branch [expr {[dict get $result unit_error_$branch] * 100}]]
+    }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

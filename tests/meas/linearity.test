@@ -109,6 +109,60 @@ test low_steps_third {the step from code 2 to 3 counts} -body {
     near [linearity::low_steps [dict get $errors dnl]] 0.4
 } -result 1
 
+# Both branches
+proc rows_of_two {a b} {
+    set rows {}
+    set code 0
+    foreach current_a $a current_b $b {
+        lappend rows [list $code $current_a $current_b]
+        incr code
+    }
+    return $rows
+}
+
+test branches_split {each branch gets its own column} -body {
+    set sweeps [linearity::branches [rows_of_two [sweep {}] [sweep {64 0.5}]]]
+    list [near [lindex [dict get $sweeps a] 64] 3.2e-6] [near [lindex [dict get $sweeps b] 64] 3.225e-6]
+} -result {1 1}
+
+test branch_b_worse {branch B's error is the worse one} -body {
+    set result [linearity::judge [linearity::branches [rows_of_two [sweep {64 0.25}] [sweep {64 0.5}]]]]
+    list [near [dict get $result dnl] 0.5] [near [dict get $result inl] 0.5] \
+        [near [dict get $result dnl_a] 0.25] [near [dict get $result dnl_b] 0.5]
+} -result {1 1 1 1}
+
+test branch_a_worse {branch A's error is the worse one} -body {
+    set result [linearity::judge [linearity::branches [rows_of_two [sweep {20 -0.6}] [sweep {90 0.3}]]]]
+    list [near [dict get $result inl] 0.6] [near [dict get $result inl_a] 0.6] [near [dict get $result inl_b] 0.3]
+} -result {1 1 1}
+
+test branch_own_lsb {a branch with 2% less gain is judged on its own LSB} -body {
+    set low_gain [lmap current [sweep {}] {expr {0.98 * $current}}]
+    set result [linearity::judge [linearity::branches [rows_of_two [sweep {}] $low_gain]]]
+    list [near [dict get $result dnl] 0] [near [dict get $result lsb_b] 49e-9] [near [dict get $result lsb_a] 50e-9]
+} -result {1 1 1}
+
+test branch_low_steps {a merged code 0 and 1 on branch B alone counts} -body {
+    set result [linearity::judge [linearity::branches [rows_of_two [sweep {}] [sweep {0 1.0}]]]]
+    near [dict get $result low_steps] 1.0
+} -result 1
+
+test branch_b_dead {a dead branch B fails} -body {
+    linearity::judge [linearity::branches [rows_of_two [sweep {}] [lrepeat 128 1e-9]]]
+} -returnCodes error -match glob -result {*circuit is dead*}
+
+test branch_missing {a row without branch B fails} -body {
+    table::read [file join $cases branches_missing.txt] {code current_a current_b}
+} -returnCodes error -match glob -result {*2 fields, not 3*}
+
+test branch_garbled {a garbled branch B reading fails} -body {
+    table::read [file join $cases branches_garbled.txt] {code current_a current_b}
+} -returnCodes error -match glob -result {*not a number*}
+
+test one_branch_file {a table of branch A alone fails} -body {
+    table::read [file join $cases codes_garbled.txt] {code current_a current_b}
+} -returnCodes error -match glob -result {*header*}
+
 # Faults in the input
 test dead_circuit {a sweep with no full scale fails} -body {
     linearity::errors [lrepeat 128 1e-9]
