@@ -24,7 +24,8 @@ proc top::walk {} {
 # Readings come as rows of state, pad current and done level (0 to 1), one
 # for each state and one more after the last edge, where done must be set and
 # the last state must hold. Both branches are judged against branch A's full
-# scale, so a branch with the wrong gain shows up as code errors.
+# scale, so a branch with the wrong gain shows up as code errors. The worst
+# error of any state is returned in LSB as well.
 proc top::judge {rows} {
     variable full_scale_range
     set states [top::walk]
@@ -65,13 +66,17 @@ proc top::judge {rows} {
     set full_scale [dict get $current {A 127}]
     set lsb [expr {$full_scale / 127.0}]
     set code_errors 0
+    set worst_error 0.0
     dict for {state reading} $current {
         set code [lindex $state 1]
-        if {abs($reading - $code * $lsb) > $lsb} {
+        set error [expr {abs($reading - $code * $lsb) / $lsb}]
+        if {$error > 1.0} {
             incr code_errors
         }
+        set worst_error [expr {max($worst_error, $error)}]
     }
-    return [dict create full_scale $full_scale code_errors $code_errors done_faults $done_faults]
+    return [dict create full_scale $full_scale code_errors $code_errors \
+        worst_error $worst_error done_faults $done_faults]
 }
 
 proc top::main {} {
@@ -82,6 +87,7 @@ proc top::main {} {
     }
     puts [format "fs_ua = %.4f" [expr {[dict get $result full_scale] * 1e6}]]
     puts "code_errors = [dict get $result code_errors]"
+    puts [format "state_error_lsb = %.4f" [dict get $result worst_error]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -53,6 +53,32 @@ test branch_gain_low {branch B with half the gain fails on its codes from 4 up} 
     dict get [top::judge [readings 0.5]] code_errors
 } -result 6
 
+# Worst state error in LSB
+test state_error_ideal {an ideal walk has no state error} -body {
+    near [dict get [top::judge [readings]] worst_error] 0.0
+} -result 1
+
+test state_error_high {a reading 0.3 LSB high gives 0.3} -body {
+    expr {abs([dict get [top::judge [readings 1.0 {3 15e-9}]] worst_error] - 0.3) < 1e-9}
+} -result 1
+
+test state_error_low {a reading 0.6 LSB low gives 0.6} -body {
+    expr {abs([dict get [top::judge [readings 1.0 {11 -30e-9}]] worst_error] - 0.6) < 1e-9}
+} -result 1
+
+test state_error_first_worse {the larger of two errors wins when it comes first} -body {
+    expr {abs([dict get [top::judge [readings 1.0 {2 -32.5e-9 14 20e-9}]] worst_error] - 0.65) < 1e-9}
+} -result 1
+
+test state_error_last_worse {the larger of two errors wins when it comes last} -body {
+    expr {abs([dict get [top::judge [readings 1.0 {2 20e-9 14 -32.5e-9}]] worst_error] - 0.65) < 1e-9}
+} -result 1
+
+test state_error_gain {branch B at twice the gain is far off at its full scale} -body {
+    set result [top::judge [readings 2.0 {} 40e-9]]
+    expr {abs([dict get $result worst_error] - 127.0) < 1e-9}
+} -result 1
+
 test dead_branch_a {a dead branch A is no pass} -body {
     top::judge [readings 1.0 {8 -6.3e-6}]
 } -returnCodes error -match glob -result {*branch A full scale*}
