@@ -45,9 +45,11 @@ foreach code 127 1
 end
 
 * A loop with too little gain at low frequency is dead or railed, and its
-* crossing would give a margin that means nothing.
-if $gain_1 < 20 or $gain_127 < 20
-  echo "Error: low-frequency loop gain under 20 dB, so the loop is dead"
+* crossing would give a margin that means nothing. A dead reference gives
+* about -47 dB. The SUM keeper takes a live loop at code 1 down to about
+* 21 dB at fast, so the guard sits at 10 dB.
+if $gain_1 < 10 or $gain_127 < 10
+  echo "Error: low-frequency loop gain under 10 dB, so the loop is dead"
 else
   let phase_margin_deg = $margin_1
   if $margin_127 < $margin_1
