@@ -41,11 +41,6 @@ let stop = 30e-6 + 127 * $window
 alter vcode_select dc = 127
 alter @vcode_select[pwl] = points
 save vloada#branch vloadb#branch
-
-* A loose truncation error limit (trtol 50, default 7) takes about 40% less
-* time over the 128 edges, and the readings stay within 0.001 LSB of the
-* default's (tt, codes 127 to 96, schematic).
-option trtol=50
 tran 0.1u $&stop
 
 * -----------------------------------------------------------------------------
