@@ -6,9 +6,9 @@
 * step down from full scale in one transient and each is read 0.1 us before
 * the next step; meas/linearity.tcl fits the endpoint line of each branch.
 *
-* A code is held window_us. The worst code-step settling at slow is 4.7 us
-* to 0.1 LSB (codestep bench, schematic), so 5.2 us leaves 0.5 us of margin.
-* A full sweep at 10 us a code is run with --at window_us=10.
+* A code is held window_us. The worst code-step settling at slow is 4.85 us
+* to 0.1 LSB (codestep bench, 0 to 127, schematic), and 5.2 us adds 0.35 us
+* of margin. A full sweep at 10 us a code is run with --at window_us=10.
 
 .param window_us = 5.2
 .csparam window = {window_us * 1e-6}
