@@ -191,3 +191,30 @@ that failed, its cause and the fix that went into the design.
    2 to 6 are placed in fours, which leaves the width term twice the real
    one and keeps the netlist small; DNL is now 0.41 LSB and INL 0.65 LSB at
    worst.
+
+5.2 Schematic and layout with different midpoints
+   The array schematic with the units of a bit in fours on one midpoint
+   could not match a layout with one cascode over every source, because
+   netgen merges parallel devices but never a series stack. Fix: one
+   source and one cascode at m = 1 for every site, as vectored instances,
+   with the dummies as shorted sites. Each unit now draws its own width
+   term too, and the whole-circuit transients cost about three times the
+   CPU time (a linearity run at tt took 9.9 minutes instead of about 3).
+
+5.3 Implant spacing between PCells
+   The first one-site DRC run failed pSD.b six times: the pSD of a
+   cascode's PCell and of the next site's source came 0.18 um apart, where
+   the rule asks 0.31 um. Fix: one pSD strip over all devices of a row.
+
+5.4 Latch-up distance to the well tie
+   An ntap ring alone leaves the middle of the core about 70 um from a tie,
+   and LU.a allows 20 um. Fix: every row carries its own ntap strip under
+   its VDD rail.
+
+5.5 Array bench with schematic neighbours
+   Listed as cells in the array's configuration (kind analog), the
+   reference, cascode_bias, dac_switch and output_mirror schematics made
+   the row array_dnl fail with "has no layout yet", since every listed
+   cell of a drawn configuration must be drawn. Fix: the array bench
+   includes their netlists itself, and the configuration lists the drawn
+   array alone.
