@@ -10,7 +10,7 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 
-.PHONY: all netlists cosim layout plots main signoff linearity-full clean
+.PHONY: all netlists cosim layout plots main signoff linearity-full linearity-draws clean
 
 all: netlists cosim layout
 
@@ -62,6 +62,7 @@ main: all
 
 signoff: all
 	signoff run signoff/argbiasdac.toml
+	signoff run signoff/dac_array.toml
 
 # Sign-off holds each code for the settling time of the code-step bench; this
 # sweep holds every code 10 us over the same 20 samples at every corner.
@@ -70,6 +71,20 @@ JOBS ?= 4
 linearity-full: all
 	signoff sim signoff/argbiasdac.toml linearity --at window_us=10 -j $(JOBS) \
 	    --out build/runs/linearity-full
+
+# Linearity on mismatch draws that CI does not use, at the two extreme
+# corners; each run folder's log says whether its transient finished.
+DRAW_SEEDS   ?= 3 5
+DRAW_CORNERS := slow fast
+
+linearity-draws: all
+	@mkdir -p build/runs
+	for seed in $(DRAW_SEEDS); do for corner in $(DRAW_CORNERS); do \
+	    signoff sim signoff/argbiasdac.toml linearity --corner $$corner \
+	        --samples 20 --seed $$seed -j $(JOBS) \
+	        --out build/runs/draw_$${seed}_$$corner \
+	        > build/runs/draw_$${seed}_$$corner.log 2>&1; \
+	    tail -n 5 build/runs/draw_$${seed}_$$corner.log; done; done
 
 clean:
 	rm -rf build spec
@@ -93,7 +108,7 @@ test:
 
 CROSSING_CONFIG  := crossings/crossings.toml
 CROSSING_CORNERS := fast_1v08 slow_bcs fast_wcs
-CROSSING_BENCHES := ref ref_startup startup stability swing supply linearity iq testmode
+CROSSING_BENCHES := ref ref_startup startup stability swing supply linearity iq testmode codestep
 CROSSING_TABLES  := $(CROSSING_CORNERS:%=build/crossings/%/spec/table.md)
 
 .PHONY: crossings

@@ -9,9 +9,17 @@
 * cold operating point of the whole circuit at full supply does not always
 * converge (see the design failures), so the benches avoid them. A transient
 * over this 10 us ramp keeps its time step at 0.1 us or less, because with
-* steps of 1 us the power-up failed now and then.
+* steps of 1 us the power-up failed now and then. A deck restarted from a
+* saved state (resume_state.tcl) sets supply_dc to the full supply, which
+* holds the supply flat from time zero.
 .param supply_dc = 0
-vsupply VDD 0 dc {supply_dc} pwl(0 0 10u {vdd})
+vsupply VDD 0 dc {supply_dc} pwl(0 {supply_dc} 10u {vdd})
+
+* step holder: a source that drives nothing, with a breakpoint every 0.1 us
+* over the ramp (50 pulses of zero height), so that a transient with a
+* larger step limit still takes the ramp in steps of 0.1 us or less
+vramp_steps ramp_steps 0 pulse(0 0 0 100n 100n 0 200n 50)
+rramp_steps ramp_steps 0 1meg
 
 * trim pins, each a gate on VDD behind 10 kohm; the select voltage is the code
 .param trim_code = 8

@@ -5,10 +5,16 @@
 #
 # DECK is the run's own deck, STATE the file that ngspice's wrnodev wrote.
 # OUTPUT gets the deck without its control sections, with every saved node
-# voltage as a nodeset and the given parameters set last.
+# voltage as a nodeset and the given parameters set last. A STATE of "-"
+# gives the same deck with the parameters and no nodesets, for a clean
+# restart from a dead circuit.
 
 proc resume_state {deck state output parameters} {
-    foreach path [list $deck $state] {
+    set paths [list $deck]
+    if {$state ne "-"} {
+        lappend paths $state
+    }
+    foreach path $paths {
         if {![file readable $path]} {
             error "no file $path"
         }
@@ -30,17 +36,19 @@ proc resume_state {deck state output parameters} {
         }
     }
 
-    set stream [open $state r]
     set nodesets 0
-    foreach line [split [read $stream] "\n"] {
-        if {[regexp {^\.ic\s+(v\([^)]+\)\s*=\s*\S+)\s*$} $line -> setting]} {
-            lappend kept ".nodeset $setting"
-            incr nodesets
+    if {$state ne "-"} {
+        set stream [open $state r]
+        foreach line [split [read $stream] "\n"] {
+            if {[regexp {^\.ic\s+(v\([^)]+\)\s*=\s*\S+)\s*$} $line -> setting]} {
+                lappend kept ".nodeset $setting"
+                incr nodesets
+            }
         }
-    }
-    close $stream
-    if {!$nodesets} {
-        error "$state holds no node voltages"
+        close $stream
+        if {!$nodesets} {
+            error "$state holds no node voltages"
+        }
     }
 
     foreach parameter $parameters {

@@ -2,17 +2,21 @@
 * =============================================================================
 * stability.sp  --  phase margin of the SUM regulation loop
 * =============================================================================
-* The loop is broken by Middlebrook voltage injection at the output mirror's
-* own break point, Vsense, in series with the OTA's SUM gate, in the whole
-* circuit after the trim search. The gate side draws no current. The SUM
-* keeper pulls VSUM along with SUM, so the loop's variable is SUM - VSUM and
-* the return ratio is -(v(SUM) - v(VSUM)) / (v(sum_sense) - v(VSUM)).
+* The OTA and the SUM keeper both act on the difference between SUM and the
+* OTA's VSUM input, so a voltage injected in series with that input, between
+* the bias generator's VSUM and the core's VSUM_OTA pin, enters the loop
+* exactly where SUM is compared. SUM then follows the injection with the
+* closed-loop response H = v(SUM) / v(VSUM_OTA) = T / (1 + T), and the loop
+* gain is T = H / (1 - H). The bench uses the core with its VSUM halves
+* apart; argbiasdac joins them.
 
 .include harness.spice
 .include static_pins.spice
 
 xdut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
-+ TEST SEL IOUTA IOUTB PAD DUMP argbiasdac
++ TEST SEL IOUTA IOUTB PAD DUMP IREF_CB IREF_CB IREF_DAC IREF_DAC VSUM VSUM_OTA
++ argbiasdac_core
+vinject VSUM_OTA VSUM dc 0 ac 0
 
 .include trim_search.spice
 
@@ -31,9 +35,10 @@ foreach code 127 1
   shell tclsh $ROOT/bench/resume_state.tcl run.sp live_state.txt ac_deck.sp code=$code trim_code=$trim_code supply_dc=$vsup
   source ac_deck.sp
 
-  alter @v.xdut.xcore.xoutput_mirror.vsense[acmag] = 1
+  alter @vinject[acmag] = 1
   ac dec 40 1 100meg
-  let loop_gain = -(v(xdut.xcore.sum) - v(xdut.vsum)) / (v(xdut.xcore.xoutput_mirror.sum_sense) - v(xdut.vsum))
+  let closed_loop = v(xdut.sum) / v(vsum_ota)
+  let loop_gain = closed_loop / (1 - closed_loop)
   let magnitude = db(loop_gain)
   let phase = 180 / pi * cph(loop_gain)
   meas ac gain_code find magnitude at=10

@@ -92,6 +92,34 @@ hot full scale came out at 9.78 uA, so its IC at fast is 0.62.
    3.3 us after the end of the ramp at slow, the worse of codes 1 and 127
    (startup bench, slow, schematic).
 
+3.5 Mirror matching against loop speed
+   Each branch copies SUM through its own source stack, so a threshold
+   mismatch of about 1 mV between the input stack and a branch's stack
+   (7 x 25 / 0.18 um, 31.5 um2) gives a gain error of about 4% at code 1,
+   in weak inversion, and less at full scale, where the sources approach
+   IC 1 at slow. The gain then drifts along the codes and the branch's INL
+   bows: a Monte Carlo of two stacks at ss and -20 C moves the ratio at
+   4.7 uA against 37 nA with a sigma of 1.21%, about 0.4 LSB of INL a
+   sigma. Twice the gate area halves that, but doubles the mirror gate's
+   capacitance, which the SUM loop's code-step settling at slow (4.95 us,
+   limit 5 us) cannot take without new compensation (design failures,
+   3.12). The sign-off draw at slow reaches 1.005 LSB on one branch of one
+   sample.
+
+3.6 Start-up overshoot
+   At slow the reference starts near the end of the supply ramp, when the
+   mirror gate is still low. The array's full current then charges SUM and
+   the bit lines to within 0.1 V of VDD (0.98 V at 9.2 us, code 127), which
+   takes the array's switches and cascodes out of saturation, and the OTA,
+   at its rail, raises the mirror gate past its final value while the
+   mirror draws that charge back out. The output overshoots once to 2.8
+   times its final current (13.2 uA at 9.7 us), carries 2.8 pC above its
+   final value and stays above 110% for 1.1 us, until 0.5 us after the ramp
+   ends (startup bench, slow, extracted array, code 127). The receiver is
+   powering up over the same ramp, so the pulse is harmless to it; the
+   loop itself does not ring, and the output settles within 10% 3.7 us
+   after the ramp.
+
 4. Reference and trim
 =====================
 
@@ -114,12 +142,22 @@ supply in 10 us. Codes, trim codes, supply levels and output voltages are
 then stepped in time, and each is read at the end of its window. Cold
 operating points of the whole circuit at full supply do not always converge
 at the slow corner, and in a sweep of the code they fail now and then at
-every corner. The stability bench needs an operating point for its AC
-analysis, so it writes the state at the end of a power-up transient and
-loads its own deck again with every node voltage as a nodeset. Transients
-over the supply ramp keep their step at 0.1 us or less, and every node has
-1 Tohm to ground (ngspice's rshunt), which draws under 1 pA and keeps code
-steps at slow from stopping the solver.
+every corner. Where a bench needs an operating point, or looser time-step
+settings than a supply ramp allows, it writes the state at the end of a
+power-up transient with wrnodev and loads its own deck again with every
+node voltage as a nodeset and the supply flat (bench/resume_state.tcl); the
+operating point then converges at once and keeps the run's mismatch. The
+stability bench does this for its AC analysis, the trim search for its 16
+windows, and the linearity bench for its sweep of the 128 codes.
+
+Transients over the supply ramp keep reltol at 1e-4 and their step at
+0.1 us or less, held by a source of breakpoints in the harness. The trim
+search's windows and the linearity sweep, which start from a saved state,
+run at reltol 1e-3 and trtol 56 with steps of up to 1 us; on slow sample 7
+of the sign-off draw this read within 0.0003 LSB of reltol 1e-4 at a fifth
+of the CPU time (design failures, 6.2). Every node has 1 Tohm to ground
+(ngspice's rshunt), which draws under 1 pA and keeps code steps at slow
+from stopping the solver.
 
 6. Layout of the unit array
 ===========================

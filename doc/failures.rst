@@ -124,6 +124,66 @@ that failed, its cause and the fix that went into the design.
    6.1 us to settle at slow. Fix: 3.3 Mohm, which gives 3.65 us in the block
    test and keeps the phase margin at 57.8 degrees or more.
 
+3.10 Floating replica drain during power-up
+   The linearity run of slow sample 7 (sign-off draw) stopped with
+   "timestep too small" at 8.75 us, in the supply ramp, and named the pad's
+   ESD diode. A dump of every node showed the drain between the VBPC
+   replica (one PMOS of 0.72/60 um) and its cascode diode at -2.5 V, below
+   VSS, while no device could pull it there. Two transistors alone, VDD
+   ramped to 1.08 V with the gate held at 0.45 V, gave the same: the drain
+   went to -2.4 V at ss and -20 C and below -1.7 V at every corner with
+   L = 60 um, but stayed between VSS and VDD with L = 6, 20 or 3 x 20.6 um.
+   The kit's model does not hold charge on a weakly-on drain of a channel
+   that long. Fix: the replica is three PMOS of 0.72/20.6 um in series,
+   sized to the same VBPC within 1 mV at tt and 200 nA; the same sample
+   then passed the ramp.
+
+3.11 Limit cycle at low codes at fast
+   In the sign-off draw at fast, sample 13 read code 1 only 0.21 LSB above
+   code 0 (DNL 0.79 LSB). Its transient showed codes 4 to 1 oscillating,
+   code 2 between 40 and 240 nA, with the pull-down aid's gate gd at 0.1
+   to 0.34 V instead of near VSS. The aid switches on when the
+   quarter-size replica of the OTA's d1 diode sinks more than the aid's
+   threshold current from wd; with a threshold of 2 units (40 nA at tt)
+   the replica at balance sinks a quarter of the OTA's 100 nA, a margin of
+   only 1.6 in current, about 19 mV of d1 at 85 C, which this sample's
+   mismatch used up. Fix: a threshold of 4 units (M47 m = 4), a margin of
+   3.2; sample 13 then settled to within 0.03 LSB at every low code, with
+   gd at 21 mV.
+
+3.12 INL of the output mirror at slow
+   On the sign-off draw at slow, the worst INL was 1.0051 LSB (branch B),
+   over the 1 LSB of the specification, while DNL stayed at 0.53 LSB or
+   less; earlier draws, with the array's mismatch drawn per bit, had met
+   it (0.65 LSB). The cause is the mirror: with the mismatch of its
+   source stacks switched off (mm_ok = 0), slow sample 7 gave INL 0.20 LSB
+   on both branches against 0.87 and 0.28 LSB. In a Monte Carlo of two
+   stacks at equal drain voltage (ss, -20 C, 100 draws), the current ratio
+   at 4.7 uA against 37 nA moves with a sigma of 1.21%: the threshold
+   mismatch (about 1 mV between two stacks) gives a ratio error that
+   shrinks as the source leaves weak inversion, so each branch's gain
+   changes along the codes and its INL bows. Splitting each segment's five
+   fingers into separate devices gave 1.25%, so the 2 nm length mismatch is
+   not the cause. Attempts, all at slow on the extracted array:
+
+   1. Two stacks in parallel for the input and each branch (gate area x2,
+      IC / 2): sigma 0.69%, and sample 7 gave INL 0.43 and 0.27 LSB. But
+      the mirror gate's capacitance doubled: code 0 to 1 settled in 9.84 us
+      (limit 5 us), start-up in 9.76 us, phase margin 47.9 deg.
+   2. As 1 with the OTA's degeneration halved (1.65 Mohm) and its bias
+      doubled (IBOTA 200 nA): code 0 to 1 settled in 8.57 us, overshooting
+      to twice the code-1 current and ringing.
+   3. As 2 with the Miller capacitor doubled (0.3 pF): code step 5.95 us,
+      start-up 5.89 us, phase margin 39.4 deg at code 127 (limit 45 deg).
+      Halving the compensation resistor as well moved code 127 to 120 deg
+      but code 1 to 38.3 deg, with a code step of 7.8 us.
+
+   The mirror gate, the Miller capacitor and the OTA form a two-pole loop
+   whose second pole falls with the gate capacitance, and at code 1 it is
+   already set by the input device's 1.3 uS; doubling the gate area needs
+   the compensation redone, not scaled. The first cut's mirror is kept and
+   the row stays open with its best figure.
+
 4. Testbenches
 ==============
 
@@ -179,6 +239,17 @@ that failed, its cause and the fix that went into the design.
    lines voided the run, as they should. Fix: the readings now come from one
    transient, in which a failed time step ends the run.
 
+4.7 NaN at a code step
+   With the sweep restarted from a saved state (6.3), tt sample 7 of the
+   sign-off draw stopped with "timestep too small" 6 ns into the 20 ns
+   step from code 64 to 63, again naming the pad's ESD diode. With
+   ngspice's debug output every node voltage was NaN at that point, so a
+   model evaluation, not the iteration count, stops the run: itl4 of 40 or
+   100, gmin 1e-10, abstol 1e-13 and reltol 1e-4 all stopped at the same
+   instant, while edges of 2, 5, 10 and 50 ns passed it. Fix: the
+   linearity bench steps its codes in 10 ns; the other benches, with a
+   handful of steps each, keep 20 ns.
+
 5. Unit array
 =============
 
@@ -218,3 +289,40 @@ that failed, its cause and the fix that went into the design.
    cell of a drawn configuration must be drawn. Fix: the array bench
    includes their netlists itself, and the configuration lists the drawn
    array alone.
+
+6. Run time
+===========
+
+6.1 CI time with the drawn array
+   With the array extracted site for site, a whole CI run took 4808 s: a
+   linearity run took 8 to 10 minutes of CPU, 60 of them, on top of about
+   26 minutes of CPU for the other benches at each corner. 7.8 ms of every
+   Newton iteration went into loading the 617 transistor models, 90% of
+   the time, so the solver (KLU saves under 15%) and the window length are
+   not where the time goes. Fix: see 6.2 and 6.3.
+
+6.2 Looser time-step settings
+   On slow sample 7 of the sign-off draw, trim code 15, a code sweep from
+   the saved state (6.3) read, against reltol 1e-4 with steps of 1 us, within
+   0.0003 LSB at reltol 1e-3, at reltol 1e-3 with trtol 14, 28 or 56 and at
+   reltol 3e-3 with trtol 14, taking 31.8 s, 24.5 s, 18.4 s, 15.5 s and
+   15.0 s for 24 codes against 59.8 s. The trapezoidal method took 20.5 s
+   but read 0.2 LSB off, and was dropped. reltol 1e-3 over the supply ramp
+   stopped the same sample with "timestep too small" at 6.03 us, so the
+   ramp keeps reltol 1e-4. A step limit of 1 us instead of 0.1 us changed
+   a whole sweep at reltol 1e-4 by at most 0.011 LSB and saved only 15%,
+   since the code edges, not the holds, set the step. Fix: the sweep and
+   the trim search's 16 windows run at reltol 1e-3 and trtol 56 with steps
+   of up to 1 us; every supply ramp keeps reltol 1e-4 and steps of 0.1 us,
+   held by a source of breakpoints in the harness.
+
+6.3 Restart from a saved state
+   reltol is read when an analysis starts, so a transient cannot loosen it
+   after its ramp. Fix: the power-up runs alone, its state is written with
+   wrnodev, and the run's own deck is loaded again with every node voltage
+   as a nodeset and the supply flat; the operating point then converges at
+   once, and the run keeps its mismatch (full scale within 0.02 LSB of the
+   end of the power-up at slow sample 7). A first cut of the restarted sweep
+   read every code one window late, so each reading belonged to the next
+   code; the linearity bench now checks that full scale read in the first
+   window of the restart lies within 0.1 LSB of the power-up's.

@@ -164,12 +164,26 @@ C {lab_pin.sym} 920 500 0 1 {name=l92 lab=VSS}
 T {IBOTA sink, 100 nA} 940 490 0 0 0.2 0.2 {}
 T {VBPC: unit replica under cascode replica diode
 --------------------------------------------------} 1300 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M24 l=60u w=0.72u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 30 0 1 {name=l93 lab=xb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M24 l=20.6u w=0.72u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 30 0 1 {name=l93 lab=xs1}
 C {lab_pin.sym} 1280 0 0 0 {name=l94 lab=VBPC}
 C {lab_pin.sym} 1320 -30 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 1320 0 0 1 {name=l96 lab=VDD}
-T {unit replica in triode, VSD 0.2 V slow} 1340 -10 0 0 0.2 0.2 {}
+T {unit replica in triode, VSD 0.2 V slow: 3 x 20.6 um in series
+stands for one 60 um device, whose model drives a weakly-on drain
+to -2.4 V during the supply ramp (design failures, 3.10)} 1340 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M26 l=20.6u w=0.72u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 30 0 1 {name=l103 lab=xs2}
+C {lab_pin.sym} 1580 0 0 0 {name=l104 lab=VBPC}
+C {lab_pin.sym} 1620 -30 0 1 {name=l105 lab=xs1}
+C {lab_pin.sym} 1620 0 0 1 {name=l106 lab=VDD}
+T {replica segment 2 of 3} 1640 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 0 0 0 {name=M27 l=20.6u w=0.72u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 30 0 1 {name=l107 lab=xb}
+C {lab_pin.sym} 1880 0 0 0 {name=l108 lab=VBPC}
+C {lab_pin.sym} 1920 -30 0 1 {name=l109 lab=xs2}
+C {lab_pin.sym} 1920 0 0 1 {name=l110 lab=VDD}
+T {replica segment 3 of 3} 1940 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 120 0 0 {name=M25 l=0.8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 150 0 1 {name=l97 lab=VBPC}
 C {lab_pin.sym} 1280 120 0 0 {name=l98 lab=VBPC}

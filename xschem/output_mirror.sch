@@ -187,7 +187,7 @@ C {lab_pin.sym} 1850 150 0 1 {name=l110 lab=s2}
 T {3.3 Mohm: OTA gm near 0.5 uS} 1880 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 240 0 0 {name=M28 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 270 0 1 {name=l111 lab=d1}
-C {lab_pin.sym} 1680 240 0 0 {name=l112 lab=sum_sense}
+C {lab_pin.sym} 1680 240 0 0 {name=l112 lab=SUM}
 C {lab_pin.sym} 1720 210 0 1 {name=l113 lab=s1}
 C {lab_pin.sym} 1720 240 0 1 {name=l114 lab=VDD}
 T {pair, weak inversion} 1740 230 0 0 0.2 0.2 {}
@@ -303,12 +303,14 @@ C {lab_pin.sym} 2720 320 0 1 {name=l186 lab=VSS}
 T {segment 3 of 3} 2740 310 0 0 0.2 0.2 {}
 T {Pull-down aid: on when SUM is far below VSUM
 ------------------------------------------------} 3100 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 0 0 0 {name=M47 l=1u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 0 0 0 {name=M47 l=1u w=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 30 0 1 {name=l187 lab=wd}
 C {lab_pin.sym} 3080 0 0 0 {name=l188 lab=IBOTA}
 C {lab_pin.sym} 3120 -30 0 1 {name=l189 lab=VDD}
 C {lab_pin.sym} 3120 0 0 1 {name=l190 lab=VDD}
-T {40 nA threshold} 3140 -10 0 0 0.2 0.2 {}
+T {80 nA threshold: 3.2 times what the quarter-size
+d1 replica sinks at balance, so the pull-down aid
+stays off at fast with mismatch (design failures, 3.11)} 3140 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 0 0 0 {name=M48 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 30 0 1 {name=l191 lab=gd}
 C {lab_pin.sym} 3380 0 0 0 {name=l192 lab=wd}
@@ -379,8 +381,3 @@ C {sg13g2_pr/rhigh.sym} 2000 900 0 0 {name=R3 w=0.5u l=1820u model=rhigh body=VS
 C {lab_pin.sym} 2000 870 0 1 {name=l231 lab=SUM}
 C {lab_pin.sym} 2000 930 0 1 {name=l232 lab=VSUM}
 T {5 Mohm: holds SUM at VSUM at code 0} 2030 890 0 0 0.2 0.2 {}
-C {vsource.sym} 2400 900 0 0 {name=Vsense value=0}
-C {lab_pin.sym} 2400 870 0 1 {name=l233 lab=SUM}
-C {lab_pin.sym} 2400 930 0 1 {name=l234 lab=sum_sense}
-T {loop break: the stability testbench
-injects here, in series with the OTA gate} 2430 890 0 0 0.2 0.2 {}

@@ -29,6 +29,12 @@ test no_control {the control section and the old end are dropped} -body {
     list [lsearch -all $lines .control] [lsearch -all $lines tran*] [llength [lsearch -all $lines .end]]
 } -result {{} {} 1}
 
+test no_state {a state of - gives the parameters and no nodesets} -body {
+    set count [resume_state [file join $cases deck.sp] - $output {trim_code=5}]
+    set lines [lines_of $output]
+    list $count [lsearch -all $lines .nodeset*] [lsearch -all $lines .control] [lrange $lines end-1 end]
+} -result {0 {} {} {{.param trim_code=5} .end}}
+
 test missing_state {a missing state file fails} -body {
     resume_state [file join $cases deck.sp] [file join $cases none.txt] $output {}
 } -returnCodes error -match glob -result {no file*}

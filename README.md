@@ -86,16 +86,27 @@ make test
 ```
 
 Its last line reads `N passed, N failed`. `make signoff` runs the full
-sign-off, and `.ci/run` does all of it from a clean clone.
+sign-off of both configurations, and `.ci/run` does all of it from a clean
+clone. Other targets:
+
+| Target | What it makes |
+|---|---|
+| `make layout` | the drawn unit array, `build/layout/dac_array.gds`, from `layout/dac_array.py` |
+| `make plots` | `doc/dac_array_layout.png` from that GDS |
+| `make crossings` | every block's shortest bench at the crossing corners of `crossings/crossings.toml`, with the table in `build/crossings/table.md` |
+| `make linearity-full` | the linearity sweep with every code held 10 us, at every corner and sample |
+| `make linearity-draws` | the linearity sweep on two mismatch draws that CI does not use (`DRAW_SEEDS`), at slow and fast |
 
 ## Tools
 
 The project needs signoff, the sign-off command installed on this machine
 (`signoff help`). It judges every row, and only a last line of SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that all that failed is on the pending
-list. The builds use xschem, ngspice 45 with the kit's OSDI models, Icarus
-Verilog for ngspice's d_cosim, tclsh with tcltest and GNU make, with the IHP
-SG13G2 kit under `$PDK_ROOT`.
+list. signoff runs the kit's KLayout DRC, and Magic and netgen for the
+array's extraction and LVS. The builds use xschem, ngspice 45 with the kit's
+OSDI models, Icarus Verilog for ngspice's d_cosim, KLayout's Python module
+(`$PYTHON_EXE`) for the layout and its picture, tclsh with tcltest and GNU
+make, with the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Contents
 
@@ -104,10 +115,12 @@ The sources are laid out as follows.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one schematic each |
+| `layout/` | the unit array's layout script and its plot script |
 | `spice/` | the hand-written top level and its estimated wire loads |
 | `rtl/` | the test sequencer |
 | `bench/` | ngspice testbenches and their shared harness |
 | `meas/` | measurement scripts that benches run after ngspice |
 | `tests/` | tests of those scripts, their cases and the planted faults |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing corners, outside CI |
 | `doc/` | design notes, design review and design failures |
