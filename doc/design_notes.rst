@@ -217,9 +217,11 @@ BIT6   Metal3   -6.9     cascode drains of bit 6
 ====== ======== ======== ===========================================
 
 6.3 Checks and extraction
-   The cell measures 162.2 um by 129.5 um (21,000 um2). The kit's KLayout
-   DRC finds no violation, and Magic and netgen match all 448 devices and
-   the 10 ports (the 114 shorted dummies are dropped from the comparison).
+   The following figures come from ``signoff run signoff/dac_array.toml``
+   (logs in build/signoff/dac_array). The cell measures 162.2 um by
+   129.5 um (21,000 um2). The kit's KLayout DRC finds no violation, and
+   Magic and netgen match all 448 devices and the 10 ports (the 114 shorted
+   dummies are dropped from the comparison).
    The capacitance-only extraction keeps the junction areas and perimeters
    of every active device and adds 982 capacitors, 3.14 pF of wiring in
    all. The following table gives the wiring capacitance on each port's
@@ -256,10 +258,12 @@ fast_wcs    ff      1.32 V 85 C        wcs
 =========== ======= ====== =========== ========
 
 Every row at every crossing corner is given in the next table with its
-limit. Each figure comes from ``signoff sim`` of that configuration at that
-corner, on the schematic netlists with estimated wire loads, with no
-mismatch samples. The reference rows are read at 27 C, where the trim code
-is chosen, and the test-mode row is the worst of -20, 27 and 85 C.
+limit. Each figure comes from ``make crossings`` (``signoff sim`` of that
+configuration at that corner, logs in build/crossings), with the unit
+array extracted from its layout and the other blocks from their
+schematics, with no mismatch samples. The reference rows are read at
+27 C, where the trim code is chosen, and the test-mode row is the worst of
+-20, 27 and 85 C.
 
 ===================== =========== ================= ========= ======== ======== ==========
 Row                   Testbench   Limit             fast_1v08 slow_bcs fast_wcs Result
@@ -268,44 +272,45 @@ iref_untrimmed        ref         0.7 to 1.3 uA     1.253     1.247    0.776    
 iref_trimmed          ref         0.95 to 1.05 uA   0.987     1.010    0.991    met
 trim code (printed)   ref                           1         2        14
 ref_startup           ref_startup at most 1.08 V    0.718     0.773    0.639    met
-startup               startup     at most 5 us      0.79      3.06     0        met
-stability             stability   at least 45 deg   58.5      49.1     79.3     met
+startup               startup     at most 5 us      2.47      4.70     1.56     met
+stability             stability   at least 45 deg   57.1      43.0     72.3     missed at slow_bcs
 swing                 swing       at most 2 %       1.13      0.64     1.13     met
 swing_fast_low_supply swing       at most 2 %       1.13      0.64     1.13     met
-supply                supply      at most 2 %       0.37      0.71     0.58     met
-low_codes             linearity   at most 0.3 LSB   0.090     0.005    0.112    met
-testmode              testmode    at most 2 %       0.0001    0.0001   0.0003   met
-iq                    iq          at most 6 uA (tt) 7.52      3.55     7.19     not bound
+supply                supply      at most 2 %       0.36      0.70     0.57     met
+low_codes             linearity   at most 0.3 LSB   0.168     0.068    0.194    met
+code_step             codestep    at most 5 us      3.44      5.63     2.79     missed at slow_bcs
+testmode              testmode    at most 2 %       0.0001    0.0001   0.0002   met
+iq                    iq          at most 6 uA (tt) 7.38      3.69     7.51     not bound
 ===================== =========== ================= ========= ======== ======== ==========
 
-Every row that binds at these corners is met. The supply current row (iq)
-binds at the typical corner only. At ff and 85 C it reads 7.2 to 7.5 uA,
-because the bias branches follow the reference, which at 85 C runs about
-53% above its 27 C trim value (an LSB of 76.6 nA at fast_1v08). The row
+Two rows miss at slow_bcs, ss and -20 C at 1.08 V with the passives at
+bcs: the mirror loop's phase margin at code 1 is 43.0 deg, with its
+crossover at 237 kHz, and code 0 to 1 settles in 5.63 us. The OTA's
+degeneration and the compensation resistor are rhigh, and at bcs they are
+lower, which raises the loop's crossover at code 1 while the second pole,
+set by the input device's 1.3 uS at code 1, stays. Both are listed in
+signoff/pending (crossing_slow_bcs); the compensation is to be redone
+together with the larger mirror that INL at slow asks for (design
+failures, 3.12). No CI corner joins ss with bcs passives, so the case is
+seen only here.
+
+The supply current row (iq) binds at the typical corner only. At ff and
+85 C it reads 7.4 to 7.5 uA, because the bias branches follow the
+reference, which at 85 C runs about 53% above its 27 C trim value. The row
 swing_fast_low_supply sets the supply to 1.08 V, so at fast_1v08 and
 slow_bcs it repeats the swing row, and at fast_wcs it gives ff, 85 C and
-wcs passives at 1.08 V. The output at fast_wcs is within 10% of its final
-value before the supply ramp ends, which the startup bench counts as 0 us.
-
-The mirror loop's phase margin is set by the passives more than by the
-transistors. Its worst code is code 1 at every corner, and at ss and -20 C
-it falls from 72.6 deg with the passives at wcs (stability bench at the
-slow corner, schematic) to 49.1 deg with the passives at bcs. The OTA's
-degeneration and the compensation resistor are rhigh, and at bcs the loop
-gain of code 1 at 10 Hz rises by 3.6 dB and its crossover from 106 to
-169 kHz. No CI corner joins ss
-with bcs passives, so this case is seen only here, 4 deg above the limit.
+wcs passives at 1.08 V.
 
 The output swing at ff and 85 C is 1.13% at 1.08 V and at 1.32 V alike, so
-it is not set by headroom. The full scale there is 9.7 uA and rises smoothly
-over the whole swing, with the largest slope at 0.3 V (about 16 nA per
-50 mV) and the smallest at 0.9 V (about 6 nA per 50 mV). It is the output
-conductance of the cascoded branch at its hot full-scale current, and the
-case is kept as the row swing_fast_low_supply.
+it is not set by headroom. It is the output conductance of the cascoded
+branch at its hot full-scale current, and the case is kept as the row
+swing_fast_low_supply.
 
-At ff and 85 C code 0 leaks 8.7 nA at fast_1v08 and 10.9 nA at fast_wcs, so
-the step from code 0 to 1 is 0.91 and 0.89 LSB, within the low_codes row.
+At fast_1v08 and fast_wcs the startup bench's peak over the final current
+at code 1 is 11.6 and 11.5: the peak lies at time zero, where the
+receiver's 0.6 V forward-biases the test mux's PMOS junctions into the
+unpowered supply (about 1 uA at 85 C), not in the loop.
 
-The three corners took 86 minutes of CPU time in all, 54 minutes on two
-cores. Each linearity run takes about 10 minutes of it, and every other
-testbench 1 to 3 minutes a run.
+The three corners took 48 minutes of CPU time in all (each run's time from
+its log, one thread a run), 9 minutes on six cores (08:23 to 08:32 on
+2026-12-21).

@@ -299,7 +299,9 @@ that failed, its cause and the fix that went into the design.
    26 minutes of CPU for the other benches at each corner. 7.8 ms of every
    Newton iteration went into loading the 617 transistor models, 90% of
    the time, so the solver (KLU saves under 15%) and the window length are
-   not where the time goes. Fix: see 6.2 and 6.3.
+   not where the time goes. Fix: see 6.2 and 6.3. A linearity run now
+   takes 107 s on average over the 63 runs of the sign-off draw (127 s at
+   most), and the trim search 35 s instead of 52 s (slow sample 7).
 
 6.2 Looser time-step settings
    On slow sample 7 of the sign-off draw, trim code 15, a code sweep from
