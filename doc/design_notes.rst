@@ -31,8 +31,9 @@ for sg13_lv_pmos and 0.65, 0.73 and 0.80 uA for sg13_lv_nmos at the slow
 The table gives each device of the unit, the master, the cascodes and the
 output mirror, with its IC at the typical corner and at the corners that
 bound it. The output mirror is given at full scale, where the trimmed
-current is 4.66, 6.30 and 9.78 uA at slow, typical and fast (top bench,
-schematic).
+current is 4.66, 6.30 and 9.77 uA at slow, typical and fast (top bench,
+extracted array, CI run of 2026-12-21); the ICs come from the first cut's
+schematic operating points.
 
 ======================== ============ ========= ======= ======= ======= =====================================
 Device                   W / L (um)   Current   IC slow IC tt   IC fast Bound that sets it
@@ -51,7 +52,7 @@ The unit currents scale with the reference, which is 24% low at -20 C and
 52% high at 85 C with the 27 C trim code, so the IC at each corner includes
 that drift. The 8x device of the reference pair runs at one eighth of the 1x
 device's IC. The plan sized the mirror source for IC 0.5 at 8.7 uA, but the
-hot full scale came out at 9.78 uA, so its IC at fast is 0.62.
+hot full scale came out at 9.77 uA, so its IC at fast is 0.62.
 
 3. Trades
 =========
@@ -73,24 +74,26 @@ hot full scale came out at 9.78 uA, so its IC at fast is 0.62.
    and the mirror source and cascode share the rest. At slow and full scale
    the source keeps 21 mV and the cascode 17.5 mV above saturation, short of
    the plan's 30 mV each, while the full scale moves 0.64% over 0.3 to 0.9 V
-   (swing bench, slow, schematic). More margin would need a lower IC, that
+   (swing bench, slow, extracted array, CI run of 2026-12-21). More margin would need a lower IC, that
    is more W/L, which leaks more at fast.
 
 3.3 Leakage at fast against compliance
    At ff and 85 C a long mirror source of W/L 21 leaks about 150 nA at
    VGS = 0, more than code 1 (69 nA). The sources are therefore stacks of
    seven segments of L 0.18 um, where the kit's threshold is higher, giving
-   W/L 19.8 and 31.5 um2 of gate. Code 0 gives 6.7 nA at fast (block run,
-   schematic), and the first three steps lie within 0.3 LSB of the endpoint
-   LSB (row low_codes).
+   W/L 19.8 and 31.5 um2 of gate. Code 0 gave 6.7 nA at fast in a block
+   run (schematic); in the whole circuit, with the SUM keeper and the
+   switches' leakage, it gives 25 nA, and the first three steps lie within
+   0.172 LSB of the endpoint LSB (row low_codes, fast, extracted array, CI
+   run of 2026-12-21).
 
 3.4 Start-up time
    VBP carries the gates of 167 unit sources, about 1040 um2. The master is
    fed 2 uA (1.5 uA at -20 C) and settles within the 10 us ramp. The
    cascodes stay under 1 um2 each so that VBPC is light, and VBPC has a
    0.6 pF capacitor to VSS so that it rises from below. The output settles
-   3.3 us after the end of the ramp at slow, the worse of codes 1 and 127
-   (startup bench, slow, schematic).
+   3.69 us after the end of the ramp at slow, the worse of codes 1 and 127
+   (startup bench, slow, extracted array, CI run of 2026-12-21).
 
 3.5 Mirror matching against loop speed
    Each branch copies SUM through its own source stack, so a threshold
@@ -104,7 +107,7 @@ hot full scale came out at 9.78 uA, so its IC at fast is 0.62.
    capacitance, which the SUM loop's code-step settling at slow (4.95 us,
    limit 5 us) cannot take without new compensation (design failures,
    3.12). The sign-off draw at slow reaches 1.005 LSB on one branch of one
-   sample.
+   sample (linearity, extracted array, CI run of 2026-12-21).
 
 3.6 Start-up overshoot
    At slow the reference starts near the end of the supply ramp, when the
@@ -115,9 +118,10 @@ hot full scale came out at 9.78 uA, so its IC at fast is 0.62.
    mirror draws that charge back out. The output overshoots once to 2.8
    times its final current (13.2 uA at 9.7 us), carries 2.8 pC above its
    final value and stays above 110% for 1.1 us, until 0.5 us after the ramp
-   ends (startup bench, slow, extracted array, code 127). The receiver is
+   ends (startup bench, slow, extracted array, code 127, a run of the
+   same circuit before the CI run; the CI run gives a peak of 2.84 times). The receiver is
    powering up over the same ramp, so the pulse is harmless to it; the
-   loop itself does not ring, and the output settles within 10% 3.7 us
+   loop itself does not ring, and the output settles within 10% 3.69 us
    after the ramp.
 
 4. Reference and trim
@@ -128,7 +132,7 @@ across R is UT ln 8 plus a moderate-inversion term, and R was set from the
 ref bench. R is a chain of minimum-length rhigh units, whose fixed head
 resistance does not follow the sheet corner and so narrows the spread of the
 untrimmed current to 0.76 to 1.26 uA over the corners at 27 C (ref bench,
-schematic). The four trim segments weigh 1, 2.04, 4.15 and 8.47 units, the
+schematic, CI run of 2026-12-21). The four trim segments weigh 1, 2.04, 4.15 and 8.47 units, the
 span is 1.76 and the largest step at tt is 4.79%. At fast the largest step
 is 5.3%, because gate leakage of the trim switches flows into the chain. The
 best code lies between 1 and 14 at every corner, and the trimmed current is

@@ -110,19 +110,19 @@ estimated wire loads, in the run named beside it.
      - Blocks DNL and INL at fast
      - Each mirror source is seven series segments of L 0.18 um, whose threshold is higher.
      - Own row low_codes at every corner; linearity at fast
-     - Fixed. Steps from code 0 to 3 within 0.09 LSB at every corner; code 0 gives 6.7 nA at fast.
+     - Fixed. CI: steps from code 0 to 3 within 0.172 LSB at every corner (worst at fast, where code 0 gives 25 nA with no mismatch).
    * - S2
      - Start-up was checked only at full scale, and code 1 settles late at slow.
      - Hides a startup miss
      - The startup bench runs codes 1 and 127 and reports the later; the loop and its start-up aids were sized for code 1.
      - startup at every corner
-     - Fixed. 3.29 us at slow, the worse of the two codes; 0 us at tt and fast, where both settle before the ramp ends.
+     - Fixed. CI: 3.69 us at slow, the worse of the two codes; 0.94 us at tt and 1.40 us at fast.
    * - S3
      - The whole-circuit row passes with no output current, and a branch with the wrong gain passes.
      - A dead circuit passes main
      - top fails unless each branch's full scale lies within 2 to 12 uA, and both branches are judged against branch A's full scale.
      - top at every corner; measurement tests of meas/top.tcl
-     - Fixed. No code error at any corner; the guards are covered by the tests of meas/top.tcl.
+     - Fixed. CI: no code error at any corner; the guards are covered by the tests of meas/top.tcl.
    * - S4
      - Tester and sequencer can disagree on the state after TEST falls and after TRST_N is released.
      - Wrong codes on a tester
@@ -137,7 +137,7 @@ A second review read the first cut's netlists, benches and waveforms and the
 plan for the drawn array, the model, the logic and the crossing corners
 (findings 14 to 23). The table gives each finding in short, what was done,
 the run that covers it and what that run gave. Figures marked CI come from
-the clean-clone CI run named in the README, with the array extracted from
+the clean-clone CI run of 2026-12-21 named in the README, with the array extracted from
 its layout and the other blocks from their schematics.
 
 .. list-table::
@@ -153,12 +153,12 @@ its layout and the other blocks from their schematics.
      - The array schematic shared one midpoint per bit, so LVS against a drawn array could not match, and every unit did not draw its own mismatch.
      - One source and one cascode at m = 1 for every site, as vectored instances, with 57 shorted dummy sites; the layout matches it site for site.
      - ``signoff run signoff/dac_array.toml`` (DRC, LVS, extraction, the layout fault); linearity on the extracted array
-     - CI: DRC, LVS and extraction pass, 448 devices; the fault that wires a unit of bit 5 to bit 4 fails LVS. Linearity: DNL @DNL@ LSB, INL @INL@ LSB at worst (see 22).
+     - CI: DRC, LVS and extraction pass, 448 devices; the fault that wires a unit of bit 5 to bit 4 fails LVS. Linearity on the extracted array: DNL 0.533 LSB, INL 1.005 LSB at worst, a miss by 0.005 LSB on one branch of one run (design failures, 3.12; listed in signoff/pending).
    * - 15
      - The mirror threshold at ff and 85 C would have to go below VSS at code 1.
      - Already handled by the stacked mirror segments.
      - Row low_codes at every corner; linearity at fast on two further draws
-     - CI: low_codes @LOWCODES@ LSB at fast. Draws: see 22.
+     - CI: low_codes 0.172 LSB at fast. Draws: see 22.
    * - 16
      - The mirror fault as twice its fingers changes nothing, and the model's gain is never shown to move.
      - Belongs to the model: m = 2 on the input stack, caught by a branch-gain row on the model bench.
@@ -173,29 +173,29 @@ its layout and the other blocks from their schematics.
      - CI time with the extracted array would pass 30 minutes.
      - The linearity sweep and the trim search restart from a saved power-up state at reltol 1e-3 and trtol 56 (design failures, 6.2 and 6.3); the window is 5.2 us against the worst measured code step at slow; ``make linearity-full`` holds every code 10 us.
      - The CI wall time; the codestep bench at slow
-     - CI: @CIWALL@ s on 8 cores; code step @CODESTEP@ us at slow (extracted array). Each bench's CPU time is in the README.
+     - CI: 1417 s on 8 cores; code step 4.95 us at slow (extracted array). Each bench's CPU time is in the README.
    * - 19
      - Start-up at slow and code 127 overshoots to 2.4 times its final value and seems to ring.
      - Cause found and recorded as harmless (design notes, 3.6): the reference starts near the end of the ramp, the array charges SUM and the bit lines to near VDD, and the mirror draws that charge back once. The bench prints the peak over the final current and settles on staying within 10%.
      - startup at every corner
-     - CI: settled @STARTUP@ us after the ramp at slow; peak over final @PEAK127@ at code 127. At fast the code-1 ratio of @PEAK1FAST@ is the receiver's 0.6 V forward-biasing the test mux's PMOS junctions into the unpowered supply at time zero, not the loop.
+     - CI: settled 3.69 us after the ramp at slow; peak over final 2.84 at slow (2.83 at tt) at code 127. At fast the code-1 ratio of 11.5 is the receiver's 0.6 V forward-biasing the test mux's PMOS junctions into the unpowered supply at time zero, not the loop.
    * - 20
      - The linearity bench read IOUTA only.
      - IOUTA and IOUTB are read in the same transient and the worse branch is judged.
      - linearity at every corner
-     - CI: the worst INL, @INL@ LSB, is branch B's.
+     - CI: the worst INL, 1.005 LSB, is branch B's.
    * - 21
      - The crossing corners had not been run on the design as it stands.
      - ``make crossings`` with ``crossings/crossings.toml``; the own row swing_fast_low_supply keeps the fast corner at 1.08 V.
      - Every block's shortest bench at three crossing corners
-     - Table in the design notes, section 7: @CROSSINGS@
+     - Table in the design notes, section 7: every row is met at fast_1v08 and fast_wcs; at slow_bcs the phase margin at code 1 (43.0 deg) and the code step (5.63 us) miss and are listed in signoff/pending (crossing_slow_bcs).
    * - 22
      - 2 of 20 slow linearity runs on a second draw stopped with "timestep too small".
      - The causes found and fixed: a 60 um replica whose model drives its drain below VSS in the ramp (design failures, 3.10), and a NaN at a 20 ns code step (4.7); the sweep restarts from a saved state (6.3).
      - linearity in CI; ``make linearity-draws`` with seeds 3 and 5 at slow and fast
-     - CI: 60 of 60 runs finished. Draws: @DRAWS@
+     - CI: 60 of 60 runs finished. Draws: 80 of 80 runs finished (seeds 3 and 5, 20 samples each at slow and fast); DNL at most 0.37 LSB, INL at most 0.98 LSB.
    * - 23
      - Code 0 to 1 at slow settled 12 us after the step, and the walk's branch B code 1 read 0.64 LSB high.
      - A 5 Mohm keeper holds SUM at VSUM at code 0; a code-step bench and an own row code_step (at most 5 us); top judges each state within 0.5 LSB (own row main_states).
      - codestep and top at every corner
-     - CI: code_step @CODESTEP@ us at slow; main_states @MAINSTATES@ LSB at worst.
+     - CI: code_step 4.95 us at slow; main_states 0.342 LSB at worst.

@@ -152,7 +152,7 @@ that failed, its cause and the fix that went into the design.
    gd at 21 mV.
 
 3.12 INL of the output mirror at slow
-   On the sign-off draw at slow, the worst INL was 1.0051 LSB (branch B),
+   On the sign-off draw at slow, the worst INL was 1.0052 LSB (branch B),
    over the 1 LSB of the specification, while DNL stayed at 0.53 LSB or
    less; earlier draws, with the array's mismatch drawn per bit, had met
    it (0.65 LSB). The cause is the mirror: with the mismatch of its
@@ -299,9 +299,10 @@ that failed, its cause and the fix that went into the design.
    26 minutes of CPU for the other benches at each corner. 7.8 ms of every
    Newton iteration went into loading the 617 transistor models, 90% of
    the time, so the solver (KLU saves under 15%) and the window length are
-   not where the time goes. Fix: see 6.2 and 6.3. A linearity run now
-   takes 107 s on average over the 63 runs of the sign-off draw (127 s at
-   most), and the trim search 35 s instead of 52 s (slow sample 7).
+   not where the time goes. Fix: see 6.2 and 6.3. In the CI run of
+   2026-12-21 a linearity run took 95 s on average over the 63 runs (110 s
+   at most), and the whole CI run 1417 s; the trim search takes 35 s
+   instead of 52 s (slow sample 7).
 
 6.2 Looser time-step settings
    On slow sample 7 of the sign-off draw, trim code 15, a code sweep from
