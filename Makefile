@@ -10,9 +10,9 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 
-.PHONY: all netlists cosim layout plots main signoff linearity-full linearity-draws clean
+.PHONY: all netlists cosim model layout plots main signoff linearity-full linearity-draws clean
 
-all: netlists cosim layout
+all: netlists cosim model layout
 
 # -----------------------------------------------------------------------------
 # Netlists from xschem
@@ -37,6 +37,16 @@ cosim: build/cosim/test_sequencer.vvp
 build/cosim/test_sequencer.vvp: rtl/test_sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
+
+# -----------------------------------------------------------------------------
+# Verilog-A model for ngspice
+# -----------------------------------------------------------------------------
+
+model: build/model/argbiasdac_model.osdi
+
+build/model/argbiasdac_model.osdi: model/argbiasdac_model.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # -----------------------------------------------------------------------------
 # Drawn unit array, and its picture
