@@ -100,6 +100,16 @@ clean:
 	rm -rf build spec
 
 # -----------------------------------------------------------------------------
+# Test sequencer through the kit's OpenROAD flow
+# -----------------------------------------------------------------------------
+# The flow writes only under build/flow and prints its route violations and
+# the slack at each corner.
+
+.PHONY: flow
+flow:
+	tclsh flow/flow.tcl
+
+# -----------------------------------------------------------------------------
 # Measurement tests
 # -----------------------------------------------------------------------------
 
