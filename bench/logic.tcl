@@ -372,7 +372,9 @@ proc logic::main {} {
     set steps [logic::program]
     set states [logic::expect $steps]
     logic::write tester.spice [logic::tester_deck $steps]
-    exec ngspice -b logic.sp > ngspice.log 2>@1
+    # A sequencer build that Icarus cannot load leaves ngspice waiting on
+    # d_cosim, so the run is stopped after 5 minutes; it takes seconds.
+    exec timeout 300 ngspice -b logic.sp > ngspice.log 2>@1
     set log [logic::read ngspice.log]
     if {[regexp -nocase -line {^.*error.*$} $log line]} {
         error "ngspice: $line"
