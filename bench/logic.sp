@@ -59,7 +59,7 @@ ccode0 CODE0 0 50f
 csel   SEL   0 50f
 cdone  DONE  0 50f
 
-* model, trimmed to the untrimmed code 1000
+* model at the untrimmed trim code 1000
 ndut VDD 0 0 0 0 VDD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 + TEST SEL IOUTA IOUTB PAD DUMP argbiasdac
 .model argbiasdac argbiasdac_model

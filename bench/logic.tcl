@@ -72,7 +72,7 @@ proc logic::program {} {
 # Expected states
 # -----------------------------------------------------------------------------
 # The reference follows the test sequencer's rules. A low trst_n clears the
-# stepper at once; after it rises, the third rising edge of tclk is the first
+# stepper at once. After it rises, the third rising edge of tclk is the first
 # that can advance. A rising edge with test low clears the stepper, and one
 # with test high advances it one position unless done is set. The last
 # position is 127, or 8 with walk high; past it branch A moves to position 0
