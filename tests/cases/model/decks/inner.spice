@@ -1,0 +1,2 @@
+* inner
+.model dac_fit argbiasdac_model

@@ -1,0 +1,3 @@
+* part
+.inc inner.spice
+v1 a 0 {vdd}
