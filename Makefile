@@ -10,7 +10,7 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 
-.PHONY: all netlists cosim model layout plots main signoff linearity-full linearity-draws clean
+.PHONY: all netlists cosim model layout plots main signoff linearity-full linearity-draws records-model clean
 
 all: netlists cosim model layout
 
@@ -136,3 +136,24 @@ build/crossings/%/spec/table.md: $(CROSSING_INPUTS)
 	-signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $* --samples 0 \
 	    --out build/crossings/$* -j 2 > build/crossings/$*.log 2>&1
 	@tail -n 3 build/crossings/$*.log
+
+# -----------------------------------------------------------------------------
+# Model records, outside CI
+# -----------------------------------------------------------------------------
+# The model bench runs at every process corner and temperature, and the model
+# with each run's own parameters then gives every code on both branches. A
+# run that fails still leaves the others, so its exit status is ignored here
+# and meas/model_records.tcl lists it in the summary and fails.
+
+RECORD_CORNERS := tt slow fast
+RECORD_TEMPS   := -20 27 85
+RECORD_JOBS    ?= 3
+
+records-model: all
+	@mkdir -p build/records
+	for corner in $(RECORD_CORNERS); do for temp in $(RECORD_TEMPS); do \
+	    echo $$corner $$temp; done; done | \
+	    xargs -P $(RECORD_JOBS) -n 2 sh -c 'signoff sim signoff/argbiasdac.toml model \
+	        --corner $$0 --at temp=$$1 --out build/records/model-$$0-$$1 \
+	        > build/records/model-$$0-$$1.log 2>&1; tail -n 3 build/records/model-$$0-$$1.log'
+	tclsh meas/model_records.tcl build/records

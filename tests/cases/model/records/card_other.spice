@@ -1,0 +1,1 @@
+.model other argbiasdac_model i0=1
