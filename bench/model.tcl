@@ -32,10 +32,11 @@ proc simulate {deck log} {
     model::check_log $log
 }
 
-set folder  [file normalize [setting DIR]]
-set header  [file normalize [setting HEADER]]
-set netlist [file normalize [setting NETLIST]]
-set vdd     [setting VDD]
+set folder      [file normalize [setting DIR]]
+set header      [file normalize [setting HEADER]]
+set netlist     [file normalize [setting NETLIST]]
+set vdd         [setting VDD]
+set temperature [setting TEMP]
 cd $folder
 
 # -----------------------------------------------------------------------------
@@ -45,6 +46,8 @@ cd $folder
 
 write_file run.sp [model::deck [file join $root bench model_top.sp] $root [list $header $netlist]]
 simulate run.sp top.log
+model::check_temperature top.log $temperature
+model::restart [table::read restart.txt {powered resumed}]
 set circuit [model::circuit [table::read circuit.txt {trim_code code current}]]
 set trim [dict get $circuit trim]
 
@@ -55,6 +58,7 @@ set trim [dict get $circuit trim]
 write_file blocks.sp [model::deck [file join $root bench model_blocks.sp] $root \
     [list $header $netlist] [list ".param trim_code=$trim"]]
 simulate blocks.sp blocks.log
+model::check_temperature blocks.log $temperature
 set bit_currents [model::bits [table::read bits.txt {bit current}]]
 set mirror [model::mirror [table::read mirror.txt \
     {load voltage_a current_a voltage_b current_b current_sum}]]

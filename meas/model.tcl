@@ -107,9 +107,42 @@ proc model::check_log {path} {
     }
 }
 
+# Temperature of the log's last analysis, which must be the corner's, since
+# the trim search runs its own at 27 C
+proc model::check_temperature {path temperature} {
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    set found [regexp -all -inline {Doing analysis at TEMP = (\S+)} $text]
+    if {![llength $found]} {
+        error "$path: ngspice ran no analysis"
+    }
+    set last [lindex $found end]
+    if {abs($last - $temperature) > 0.01} {
+        error [format "%s: the last analysis ran at %g C, not %g C" $path $last $temperature]
+    }
+}
+
 # -----------------------------------------------------------------------------
 # Readings
 # -----------------------------------------------------------------------------
+
+# The restarted deck must carry the powered-up circuit: full scale in its
+# first window within 0.1 LSB of the end of the power-up
+proc model::restart {rows} {
+    if {[llength $rows] != 1} {
+        error "[llength $rows] restart readings, not one"
+    }
+    lassign [lindex $rows 0] powered resumed
+    if {$powered <= 0} {
+        error "full scale at the end of the power-up is $powered A"
+    }
+    set error [expr {abs($resumed - $powered) * 127.0 / $powered}]
+    if {$error > 0.1} {
+        error [format "the restarted deck reads full scale %.3f LSB away from the power-up" $error]
+    }
+    return $error
+}
 
 # Rows of trim code, code and current into the trim code and a dict of
 # current by code

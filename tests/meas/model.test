@@ -249,6 +249,30 @@ test log_no_analysis {a log with no analysis fails} -body {
     model::check_log [file join $cases no_analysis.log]
 } -returnCodes error -match glob -result {*ran no analysis}
 
+test temperature_known {the last analysis at the corner's temperature passes} -body {
+    model::check_temperature [file join $cases clean.log] 27
+} -result {}
+
+test temperature_trim_only {a run whose last analysis is the trim search's fails} -body {
+    model::check_temperature [file join $cases clean.log] 85
+} -returnCodes error -match glob -result {*ran at 27 C, not 85 C}
+
+test temperature_last {the last of several analyses counts} -body {
+    model::check_temperature [file join $cases two_temperatures.log] -20
+} -result {}
+
+test restart_near {a restart within 0.1 LSB passes} -body {
+    format %.3f [model::restart {{6.35e-6 6.352e-6}}]
+} -result 0.040
+
+test restart_far {a restart 0.2 LSB away fails, either way} -body {
+    list [catch {model::restart {{6.35e-6 6.36e-6}}}] [catch {model::restart {{6.36e-6 6.35e-6}}}]
+} -result {1 1}
+
+test restart_rows {two restart readings fail} -body {
+    model::restart {{6.35e-6 6.35e-6} {6.35e-6 6.35e-6}}
+} -returnCodes error -result {2 restart readings, not one}
+
 test log_missing {a missing log fails} -body {
     model::check_log [file join $cases absent.log]
 } -returnCodes error -match glob -result {no log at*}
