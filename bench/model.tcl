@@ -39,6 +39,9 @@ set vdd         [setting VDD]
 set temperature [setting TEMP]
 cd $folder
 
+# Tables of an earlier run in this folder must not pass for this one's.
+file delete -force circuit.txt restart.txt bits.txt mirror.txt model.txt model_card.spice
+
 # -----------------------------------------------------------------------------
 # Whole circuit, extracted array
 # -----------------------------------------------------------------------------
