@@ -143,6 +143,7 @@ proc records::table {rows} {
 # A datasheet table of every run; entries are dicts with corner, temp, run
 # and either summary and figures, or failure
 proc records::summary {entries} {
+    set shown [list apply {{value} {expr {abs($value) < 0.0005 ? 0.0 : $value}}}]
     set rule "====== ==== ==== ====== ====== ====== ====== ====== ======"
     set lines [list \
         "The model's transfer at each process corner and temperature is listed in the" \
@@ -165,8 +166,8 @@ proc records::summary {entries} {
         lappend lines [format "%s %4d %6.3f %6.3f %6.3f %6.3f %6.3f %6.3f" $where \
             [expr {int([dict get $entry figures trim_code])}] \
             [expr {[dict get $summary fs_a] * 1e6}] [expr {[dict get $summary fs_b] * 1e6}] \
-            [dict get $summary dnl_a] [dict get $summary dnl_b] \
-            [dict get $summary inl_a] [dict get $summary inl_b]]
+            [{*}$shown [dict get $summary dnl_a]] [{*}$shown [dict get $summary dnl_b]] \
+            [{*}$shown [dict get $summary inl_a]] [{*}$shown [dict get $summary inl_b]]]
     }
     lappend lines $rule
     if {[llength $failures]} {

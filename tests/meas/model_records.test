@@ -117,4 +117,10 @@ test summary_rows {a run's row and a failed run's row and reason} -body {
     list [lindex $lines 9] [lindex $lines 10] [lindex $lines end]
 } -result {{tt       27    9  6.350  6.300  0.250 -0.125 -0.500  0.375} {fast    -20    - failed      -      -      -      -      -} {- r/model-fast--20: no card}}
 
+test summary_negative_zero {a value that rounds to zero prints without a sign} -body {
+    set entry [dict create corner tt temp 27 run r/model-tt-27 figures {trim_code 9} \
+        summary {fs_a 6.35e-6 fs_b 6.35e-6 dnl_a -0.0002 dnl_b 0.0004 inl_a -0.0006 inl_b 0}]
+    lindex [records::summary [list $entry]] 9
+} -result {tt       27    9  6.350  6.350  0.000  0.000 -0.001  0.000}
+
 cleanupTests
