@@ -136,3 +136,72 @@ build/crossings/%/spec/table.md: $(CROSSING_INPUTS)
 	-signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $* --samples 0 \
 	    --out build/crossings/$* -j 2 > build/crossings/$*.log 2>&1
 	@tail -n 3 build/crossings/$*.log
+
+# -----------------------------------------------------------------------------
+# Records outside CI
+# -----------------------------------------------------------------------------
+# Each record runs the benches of records/records.toml at the corners that it
+# names and leaves its folder under build/records, with the log of signoff
+# sim and the CPU time of all its runs. A record that misses a row still
+# leaves its table, so the exit status of signoff sim is kept in the log
+# rather than stopping make; a record without a table fails.
+
+RECORD_CONFIG  := records/records.toml
+RECORD_JOBS    ?= 3
+RECORDS        := ref_drift testmode_open top_10mhz noise compliance transfer powerup
+RECORD_CORNERS := tt,slow,fast
+
+# record NAME, CONFIG, then the benches and options of signoff sim; a list
+# of corners goes in through a variable, since call splits at commas
+define record
+	@mkdir -p build/records
+	@echo "signoff sim $(2) $(3) -j $(RECORD_JOBS) --out build/records/$(1)" | tee build/records/$(1).log
+	@date -u "+started %Y-%m-%d %H:%M UTC" >> build/records/$(1).log
+	@/usr/bin/time -f "cpu_s = %U user + %S system" -o build/records/$(1).time \
+	    signoff sim $(2) $(3) -j $(RECORD_JOBS) --out build/records/$(1) \
+	    >> build/records/$(1).log 2>&1; echo "exit status $$?" >> build/records/$(1).log
+	@tail -n +2 build/records/$(1).log; cat build/records/$(1).time
+	@test -s build/records/$(1)/spec/table.md
+endef
+
+.PHONY: records records-summary $(RECORDS:%=records-%) records-ref-drift records-testmode-open records-top-10mhz
+
+records: $(RECORDS:%=records-%) records-summary
+
+records-ref-drift: records-ref_drift
+records-testmode-open: records-testmode_open
+records-top-10mhz: records-top_10mhz
+
+records-ref_drift: all
+	$(call record,ref_drift,$(RECORD_CONFIG),ref_drift --corner $(RECORD_CORNERS))
+
+records-testmode_open: all
+	$(call record,testmode_open,$(RECORD_CONFIG),testmode_open --corner $(RECORD_CORNERS))
+
+records-top_10mhz: all
+	$(call record,top_10mhz,$(RECORD_CONFIG),top_10mhz --corner $(RECORD_CORNERS))
+
+records-noise: all
+	$(call record,noise,$(RECORD_CONFIG),noise --corner tt)
+
+records-compliance: all
+	$(call record,compliance,$(RECORD_CONFIG),compliance --corner $(RECORD_CORNERS))
+
+# Curves of the datasheet from the CI configuration's own benches at tt: the
+# linearity sweep on two mismatch samples, and the power-up of codes 1 and
+# 127 with no mismatch.
+records-transfer: all
+	$(call record,transfer,signoff/argbiasdac.toml,linearity --corner tt --samples 2)
+
+records-powerup: all
+	$(call record,powerup,signoff/argbiasdac.toml,startup --corner tt --samples 0)
+
+# Every record's table, log and CPU time in one file
+records-summary:
+	@for name in $(RECORDS); do \
+	    echo "## $$name"; echo; \
+	    grep -h '^signoff\|^started\|^exit' build/records/$$name.log; cat build/records/$$name.time; echo; \
+	    if test -s build/records/$$name/spec/table.md; then cat build/records/$$name/spec/table.md; \
+	    else echo "no table"; fi; echo; \
+	done > build/records/summary.md
+	@echo "build/records/summary.md"
