@@ -21,6 +21,7 @@ foreach code 1 127
   save vloada#branch
   tran 20n 60u
   let current = -i(vloada)
+  wrdata startup_{$code}.txt current
   let final = -1
   meas tran final avg current from=55u to=60u
   let peak = -1
