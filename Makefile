@@ -205,3 +205,33 @@ records-summary:
 	    else echo "no table"; fi; echo; \
 	done > build/records/summary.md
 	@echo "build/records/summary.md"
+
+# -----------------------------------------------------------------------------
+# Curves of the datasheet
+# -----------------------------------------------------------------------------
+# make plots RUN=build/records draws the curves from that folder's runs as
+# well as the array's picture. Each data file is the first that matches
+# under RUN, and a curve whose data is missing stops the target.
+
+CURVES := doc/transfer.png doc/compliance.png doc/powerup.png doc/drift.png
+
+ifneq ($(RUN),)
+plots: curves
+endif
+
+define find_data
+$$(find $(RUN) -path '$(1)' | sort | head -n 1)
+endef
+
+.PHONY: curves
+curves: doc/plots.gp
+	@command -v gnuplot > /dev/null || { echo "gnuplot is missing (Debian package gnuplot-nox)"; exit 1; }
+	@codes="$(call find_data,*/spec/linearity/tt_sample_1/codes.txt)"; \
+	startup="$(call find_data,*/spec/startup/tt/startup_1.txt)"; \
+	compliance="$(call find_data,*/spec/compliance/tt/compliance.txt)"; \
+	drift="$(call find_data,*/spec/ref_drift/tt/drift.txt)"; \
+	for file in "$$codes" "$$startup" "$$compliance" "$$drift"; do \
+	    test -s "$$file" || { echo "a data file is missing under $(RUN)"; exit 1; }; done; \
+	echo "transfer   $$codes"; echo "power-up   $$startup"; \
+	echo "compliance $$compliance"; echo "drift      $$drift"; \
+	gnuplot -e "codes='$$codes'; startup='$$startup'; compliance='$$compliance'; drift='$$drift'" doc/plots.gp

@@ -1,0 +1,120 @@
+# =============================================================================
+# plots.gp  --  typical curves of the datasheet
+# =============================================================================
+# gnuplot -e "codes='...'; startup='...'; compliance='...'; drift='...'" doc/plots.gp
+# The compliance and drift files are those of the tt corner; the slow and
+# fast files sit beside them in folders of the same depth.
+
+set terminal pngcairo size 640,420 font "DejaVu Sans,9" linewidth 1.2
+set grid lc rgb "#d0d0d0"
+set key top left box opaque
+set datafile commentschars "#"
+
+corner(path, name) = (position = strstrt(path, "/tt/"), \
+    position > 0 ? path[1:position] . name . path[position + 3:] : path)
+
+# -----------------------------------------------------------------------------
+# Transfer curve, DNL and INL of both branches
+# -----------------------------------------------------------------------------
+# Rows run from code 127 down to code 0, so a step is the previous row's
+# current less this row's, and belongs to the code above this row's.
+
+stats codes using ($1 == 0 ? $2 : NaN) name "zero_a" nooutput
+stats codes using ($1 == 127 ? $2 : NaN) name "full_a" nooutput
+stats codes using ($1 == 0 ? $3 : NaN) name "zero_b" nooutput
+stats codes using ($1 == 127 ? $3 : NaN) name "full_b" nooutput
+lsb_a = (full_a_max - zero_a_max) / 127
+lsb_b = (full_b_max - zero_b_max) / 127
+
+set output "doc/transfer.png"
+set terminal pngcairo size 640,640
+set multiplot layout 3,1
+set lmargin 10
+set xrange [0:127]
+set xtics 16
+set format x ""
+set ylabel "current (uA)"
+set key top left
+plot codes using 1:($2 * 1e6) with lines lw 1.5 title "IOUTA", \
+     codes using 1:($3 * 1e6) with lines dt 2 title "IOUTB"
+
+set ylabel "DNL (LSB)"
+set yrange [-0.5:0.5]
+set key top right
+last = NaN
+plot codes using ($1 + 1):(step = (last - $2) / lsb_a - 1, last = $2, step) with impulses title "IOUTA", \
+     last = NaN, \
+     codes using ($1 + 1.3):(step = (last - $3) / lsb_b - 1, last = $3, step) with impulses title "IOUTB"
+
+set ylabel "INL (LSB)"
+set yrange [-1:1]
+set format x "%g"
+set xlabel "code"
+plot codes using 1:(($2 - zero_a_max) / lsb_a - $1) with lines lw 1.5 title "IOUTA", \
+     codes using 1:(($3 - zero_b_max) / lsb_b - $1) with lines dt 2 title "IOUTB"
+unset multiplot
+set autoscale y
+unset xlabel
+set format x "%g"
+set xtics autofreq
+set terminal pngcairo size 640,420
+
+# -----------------------------------------------------------------------------
+# Output compliance
+# -----------------------------------------------------------------------------
+
+set output "doc/compliance.png"
+set xrange [0:1.2]
+set yrange [*:*]
+set xtics 0.1
+set xlabel "IOUTA (V)"
+set ylabel "full-scale current (uA)"
+set key bottom right
+set object 1 rect from 0.3, graph 0 to 0.9, graph 1 fc rgb "#eef4ff" behind
+plot corner(compliance, "fast") using 1:($2 * 1e6) with linespoints pt 7 ps 0.5 title "fast", \
+     compliance using 1:($2 * 1e6) with linespoints pt 7 ps 0.5 title "tt", \
+     corner(compliance, "slow") using 1:($2 * 1e6) with linespoints pt 7 ps 0.5 title "slow"
+unset object 1
+set xtics autofreq
+
+# -----------------------------------------------------------------------------
+# Power-up, codes 1 and 127
+# -----------------------------------------------------------------------------
+# Each code is scaled to its mean over the last 5 us, as the startup
+# testbench takes it.
+
+startup_127 = startup[1:strstrt(startup, "startup_1.txt") - 1] . "startup_127.txt"
+stats startup using ($1 >= 55e-6 ? $2 : NaN) name "final_1" nooutput
+stats startup_127 using ($1 >= 55e-6 ? $2 : NaN) name "final_127" nooutput
+
+set output "doc/powerup.png"
+set xrange [0:30]
+set yrange [0:1.6]
+set xlabel "time (us)"
+set ylabel "IOUTA / final value"
+set key top right
+set arrow 1 from 10, graph 0 to 10, graph 1 nohead dt 3
+set label 1 "end of supply ramp" at 10.3, 1.52
+set arrow 2 from 0, 0.9 to 30, 0.9 nohead dt 2 lc rgb "#808080"
+set arrow 3 from 0, 1.1 to 30, 1.1 nohead dt 2 lc rgb "#808080"
+plot startup using ($1 * 1e6):($2 / final_1_mean) with lines lw 1.5 title sprintf("code 1 (%.1f nA)", final_1_mean * 1e9), \
+     startup_127 using ($1 * 1e6):($2 / final_127_mean) with lines lw 1.5 title sprintf("code 127 (%.2f uA)", final_127_mean * 1e6)
+unset arrow 1
+unset arrow 2
+unset arrow 3
+unset label 1
+
+# -----------------------------------------------------------------------------
+# Reference current over temperature
+# -----------------------------------------------------------------------------
+
+set output "doc/drift.png"
+set xrange [-25:90]
+set yrange [*:*]
+set xtics 10
+set xlabel "temperature (C)"
+set ylabel "reference current (uA)"
+set key top left
+plot corner(drift, "fast") using 1:($2 * 1e6) with linespoints pt 7 title "fast", \
+     drift using 1:($2 * 1e6) with linespoints pt 7 title "tt", \
+     corner(drift, "slow") using 1:($2 * 1e6) with linespoints pt 7 title "slow"
