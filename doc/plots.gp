@@ -65,12 +65,12 @@ set terminal pngcairo size 640,420
 
 set output "doc/compliance.png"
 set xrange [0:1.2]
-set yrange [*:*]
+set yrange [0:*]
 set xtics 0.1
 set xlabel "IOUTA (V)"
 set ylabel "full-scale current (uA)"
 set key bottom right
-set object 1 rect from 0.3, graph 0 to 0.9, graph 1 fc rgb "#eef4ff" behind
+set object 1 rect from 0.3, graph 0 to 0.9, graph 1 fc rgb "#eef4ff" fs solid noborder behind
 plot corner(compliance, "fast") using 1:($2 * 1e6) with linespoints pt 7 ps 0.5 title "fast", \
      compliance using 1:($2 * 1e6) with linespoints pt 7 ps 0.5 title "tt", \
      corner(compliance, "slow") using 1:($2 * 1e6) with linespoints pt 7 ps 0.5 title "slow"
@@ -89,12 +89,12 @@ stats startup_127 using ($1 >= 55e-6 ? $2 : NaN) name "final_127" nooutput
 
 set output "doc/powerup.png"
 set xrange [0:30]
-set yrange [0:1.6]
+set yrange [0:3]
 set xlabel "time (us)"
 set ylabel "IOUTA / final value"
 set key top right
 set arrow 1 from 10, graph 0 to 10, graph 1 nohead dt 3
-set label 1 "end of supply ramp" at 10.3, 1.52
+set label 1 "end of supply ramp" at 10.3, 2.85
 set arrow 2 from 0, 0.9 to 30, 0.9 nohead dt 2 lc rgb "#808080"
 set arrow 3 from 0, 1.1 to 30, 1.1 nohead dt 2 lc rgb "#808080"
 plot startup using ($1 * 1e6):($2 / final_1_mean) with lines lw 1.5 title sprintf("code 1 (%.1f nA)", final_1_mean * 1e9), \
