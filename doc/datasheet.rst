@@ -1,0 +1,638 @@
+..
+   ============================================================================
+   datasheet.rst  --  argbiasdac bias-current DAC datasheet (draft)
+   ============================================================================
+
+######################################################
+argbiasdac, 7-bit bias-current DAC for IHP SG13G2
+######################################################
+
+1. Description
+==============
+
+argbiasdac is a 7-bit programmable bias-current source for the receiver of a
+duty-cycled sensor-network radio. It sinks 50 nA per LSB, 6.35 uA at full
+scale, into each of two output pins (IOUTA and IOUTB), which receiver blocks
+bias from between 0.3 and 0.9 V. It is built on IHP SG13G2 with sg13_lv MOS
+devices and rhigh resistors.
+
+A beta-multiplier reference with a 4-bit trim sets 1 uA at 27 C and feeds
+2 uA into a PMOS master of 40 unit sources. The master biases a cascoded,
+binary-weighted array of 127 unit sources (50 nA each) in moderate inversion,
+drawn in common centroid with a ring of dummies. Steering switches send each
+bit group either to SUM or to the DUMP pin. An NMOS output mirror, whose
+input is held at VSUM by a small OTA, copies the SUM current 1:1 into two
+cascoded sink branches. In test mode a transmission-gate mux routes either
+branch to the PAD pin, and a test sequencer steps the codes and the branch
+select from the tester clock.
+
+::
+
+               TRIM[3:0]
+                  |
+   VDD --+--[reference]--IREF_CB--[cascode_bias]--VBPC, VBNC, VSUM, IBOTA
+         |   beta multiplier     |
+         |   start-up, trim      +--IREF_DAC 2 uA--> master (40 units) --VBP
+         |                                              |
+         |    [dac_array] 127 PMOS units + cascodes <---+  VBP, VBPC
+         |          | BIT0..BIT6
+         |    [dac_switch] steering pairs, drivers <--- CODE[6:0]
+         |          | SUM                       | DUMP --> pin DUMP
+         |    [output_mirror] regulated input, 1:1, cascoded <--- VBNC, VSUM
+         |          | BRA          | BRB
+         |    [test_mux] transmission gates <--- TEST, SEL
+         |          |         |         |
+         |       IOUTA      IOUTB      PAD
+         |
+    TCLK, TRST_N, TEST, WALK, CODE_IN[6:0] --> [test_sequencer]
+                                                --> CODE[6:0], SEL, DONE
+
+2. Pins
+=======
+
+The pins of the IP are listed in the following table. Digital inputs are
+CMOS levels on VDD. CODE[6:0] and SEL run between the sequencer and the
+analog core and are not pins of the IP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 46 30
+
+   * - Pin
+     - Direction
+     - Function
+     - Levels
+   * - VDD
+     - supply
+     - supply of the analog core and the sequencer
+     - 1.08 to 1.32 V
+   * - VSS
+     - supply
+     - ground
+     - 0 V
+   * - TRIM[3:0]
+     - input
+     - reference trim code, 1000 untrimmed; a higher code gives a higher current
+     - VSS or VDD, static
+   * - CODE_IN[6:0]
+     - input
+     - output code in normal operation (TEST low)
+     - VSS or VDD
+   * - TEST
+     - input
+     - test mode: the sequencer steps the code and routes the selected branch to PAD
+     - VSS or VDD
+   * - WALK
+     - input
+     - in test mode, walk of 9 codes per branch (high) or every code (low)
+     - VSS or VDD
+   * - TCLK
+     - input
+     - tester clock; each rising edge advances one state in test mode
+     - VSS or VDD, at most 10 MHz
+   * - TRST_N
+     - input
+     - sequencer reset, asserted low, asynchronous assertion, synchronous release
+     - VSS or VDD
+   * - DONE
+     - output
+     - set after the last state of a test-mode sweep
+     - VSS or VDD
+   * - IOUTA, IOUTB
+     - output (sink)
+     - output current of branch A and branch B, code x 50 nA
+     - 0.3 to 0.9 V
+   * - PAD
+     - output (sink)
+     - selected branch's current in test mode, to the tester's bond pad
+     - 0.6 V tester load
+   * - DUMP
+     - output (sink)
+     - unit currents of the bits that are off; tied to VSS by the integrator
+     - VSS
+
+3. Operating conditions
+=======================
+
+The IP is specified over the conditions in the following table. Every
+testbench loads the outputs as given here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Note
+   * - Supply VDD
+     - 1.08 V
+     - 1.20 V
+     - 1.32 V
+     -
+   * - Temperature
+     - -20 C
+     - 27 C
+     - 85 C
+     - trim code chosen at 27 C
+   * - IOUTA, IOUTB voltage
+     - 0.3 V
+     - 0.6 V
+     - 0.9 V
+     -
+   * - Receiver load
+     -
+     - 0.6 V behind 1 kohm
+     -
+     - on each output pin
+   * - Tester load
+     -
+     - 0.6 V behind 1 kohm
+     -
+     - on PAD, with the kit's bond pad, ESD diodes and 0.5 pF
+   * - DUMP
+     -
+     - 0 V
+     -
+     - tied to VSS
+
+The results are given at three corners of process, supply, temperature and
+passives (rhigh, MIM capacitors and bipolar models together), as listed in
+the following table.
+
+====== ======= ====== =========== ========
+Corner Process Supply Temperature Passives
+====== ======= ====== =========== ========
+tt     tt      1.20 V 27 C        typical
+slow   ss      1.08 V -20 C       wcs
+fast   ff      1.32 V 85 C        bcs
+====== ======= ====== =========== ========
+
+4. Results
+==========
+
+The following table gives every row of the specification and the project's
+own rows with the worst figure over the corners that the row names. The
+figures come from the CI run on a clean clone of 2026-12-21 (``.ci/run``,
+SIGNOFF OPEN for argbiasdac and SIGNOFF PASS for dac_array). In the
+whole-circuit testbenches the unit array is the netlist extracted from its
+layout (capacitance only) and the other blocks are simulated from their
+schematics with estimated wire loads. Rows without a figure are not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 14 14 14 12 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Source
+     - Run
+   * - Reference current, default trim code, 27 C
+     - 0.7 to 1.3 uA
+     - 1.259 uA
+     - fast
+     - schematic
+     - CI 2026-12-21
+   * - Reference current, best trim code, 27 C
+     - 0.95 to 1.05 uA
+     - 0.979 uA
+     - slow
+     - schematic
+     - CI 2026-12-21
+   * - Reference start-up on a 1 ms supply ramp (von)
+     - at most 1.08 V
+     - 0.718 V
+     - fast
+     - schematic
+     - CI 2026-12-21
+   * - DNL, 20 mismatch samples, both branches
+     - at most 0.7 LSB
+     - 0.533 LSB
+     - slow, sample 10
+     - extracted array
+     - CI 2026-12-21
+   * - INL, 20 mismatch samples, both branches
+     - at most 1 LSB
+     - 1.005 LSB, missed
+     - slow, sample 1, branch B
+     - extracted array
+     - CI 2026-12-21
+   * - DNL, stretch
+     - at most 0.5 LSB
+     - 0.533 LSB, missed (stretch)
+     - slow, sample 10
+     - extracted array
+     - CI 2026-12-21
+   * - Full-scale change, output 0.3 to 0.9 V
+     - at most 2 %
+     - 0.64 %
+     - slow
+     - extracted array
+     - CI 2026-12-21
+   * - Full-scale change, supply 1.08 to 1.32 V
+     - at most 2 %
+     - 0.72 %
+     - slow
+     - extracted array
+     - CI 2026-12-21
+   * - Settling after a 10 us supply ramp, codes 1 and 127
+     - at most 5 us
+     - 3.69 us
+     - slow
+     - extracted array
+     - CI 2026-12-21
+   * - Supply current at code zero
+     - at most 6 uA
+     - 4.90 uA
+     - tt
+     - extracted array
+     - CI 2026-12-21
+   * - Pad against branch, full scale, -20 to 85 C
+     - at most 2 %
+     - 0.0003 %
+     - fast, 85 C
+     - extracted array
+     - CI 2026-12-21
+   * - Phase margin of the mirror loop, codes 1 and 127
+     - at least 45 deg
+     - 51.4 deg
+     - tt
+     - extracted array
+     - CI 2026-12-21
+   * - Whole circuit, full scale at the pad
+     - 6.03 to 6.67 uA
+     - 6.296 uA
+     - tt
+     - extracted array
+     - CI 2026-12-21
+   * - Whole circuit, codes more than 1 LSB off
+     - 0
+     - 0
+     - every corner
+     - extracted array
+     - CI 2026-12-21
+   * - Model against the extracted array, full scale
+     - at most 2 %
+     -
+     -
+     - model
+     -
+   * - Sequencer bench, failed checks
+     - 0
+     -
+     -
+     - model
+     -
+   * - Sequencer reset test, unknown output bits
+     - 0
+     -
+     -
+     - logic
+     -
+   * - Sequencer flow, route violations
+     - 0
+     -
+     -
+     - layout
+     -
+   * - Sequencer flow, setup and hold slack at slow and fast
+     - at least 0 ns
+     -
+     -
+     - layout
+     -
+   * - Array alone: DNL of the seven bit currents
+     - at most 0.7 LSB
+     - 0.583 LSB
+     - slow, sample 10
+     - extracted array
+     - CI 2026-12-21
+   * - Steps from code 0 to 3 (own row)
+     - at most 0.3 LSB
+     - 0.172 LSB
+     - fast
+     - extracted array
+     - CI 2026-12-21
+   * - Code-step settling to 0.1 LSB (own row)
+     - at most 5 us
+     - 4.95 us
+     - slow
+     - extracted array
+     - CI 2026-12-21
+   * - Worst state of the walk (own row)
+     - at most 0.5 LSB
+     - 0.342 LSB
+     - fast
+     - extracted array
+     - CI 2026-12-21
+   * - Swing at fast and 1.08 V (own row)
+     - at most 2 %
+     - 1.13 %
+     - fast
+     - extracted array
+     - CI 2026-12-21
+
+INL misses its limit by 0.005 LSB on one branch of one of the 60 runs. The
+row stands on the project's pending list until the output mirror is
+enlarged and its loop compensated again.
+
+5. Trim procedure
+=================
+
+The reference is trimmed once, at 27 C, by the tester. TRIM[3:0] selects
+which of four segments of the reference resistor are shorted (weights 1,
+2.04, 4.15 and 8.47 units for TRIM0 to TRIM3), so the 16 codes span 1.76 in
+current with steps of at most 4.8 % at tt and 5.3 % at fast. The procedure
+is as follows.
+
+1. Power up at 27 C with TEST low, CODE_IN = 127 and IOUTA on its 0.6 V
+   load.
+2. Apply trim codes 0 to 15 in turn, hold each 10 us, and read IOUTA at the
+   end of each window.
+3. Keep the code whose full scale lies nearest 6.35 uA, and apply it on
+   TRIM[3:0] from then on.
+
+The ref testbench makes the same search on the reference current itself,
+keeping the code nearest 1 uA. In the CI run of 2026-12-21 (ref bench,
+schematic) the untrimmed code 1000 gave 0.76 to 1.26 uA over the corners,
+and the best code lay between 1 and 14, never at an end. The following
+table gives the code that it chose at each corner and the reference
+current at that code.
+
+====== ========= =================
+Corner Trim code Reference current
+====== ========= =================
+slow   14        0.979 uA
+tt     9         0.989 uA
+fast   1         0.988 uA
+====== ========= =================
+
+The trimmed current then follows temperature (section 8.1), as a
+constant-gm bias is meant to.
+
+6. Test mode and sequencer timing
+=================================
+
+With TEST low the code follows CODE_IN, SEL is low, both branches drive
+their own pins and the sequencer's stepper is held in its first state. With
+TEST high every rising edge of TCLK advances one state, the selected branch
+is routed to PAD and the other branch stays on its own pin. With WALK high
+the states are codes 0, 1, 2, 4, 8, 16, 32, 64 and 127 on branch A, then
+the same on branch B (18 states). With WALK low they are codes 0 to 127 on
+A, then on B (256 states). After the last state DONE is set and the state
+holds until TEST falls or TRST_N is asserted.
+
+TRST_N clears the stepper at once when it is asserted, but its release
+passes a two-flop synchroniser on TCLK. The first two rising edges of TCLK
+after TRST_N rises are therefore consumed, and the third is the first that
+advances the stepper. TEST low also clears the stepper at every rising
+edge, so TEST must stay low across at least one rising edge before it rises
+for a fresh sweep. A change of WALK in mid-sweep shows full scale for any
+step above 8, so the code stays defined.
+
+The timing that a tester must keep is given in the following table. The
+logic itself is timed at 10 MHz, but the analog output needs microseconds
+to follow a code step, so each state must be held for at least 10 us before
+the pad is read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 24 36
+
+   * - Parameter
+     - Value
+     - Note
+   * - TCLK frequency for the logic
+     - at most 10 MHz
+     - sequencer timed at a 100 ns clock by the flow (section 4)
+   * - TCLK period for a pad reading
+     - at least 10 us (100 kHz)
+     - code-step settling is 4.95 us to 0.1 LSB at slow
+   * - Pad reading in each state
+     - at the end of the state, before the next rising edge
+     - the testbench reads 0.1 us before the edge
+   * - First advance after TRST_N rises
+     - third rising edge of TCLK
+     - two edges pass the reset synchroniser
+   * - TEST rise
+     - after the second rising edge, before the third
+     - the testbench raises TEST 0.1 us after the following falling edge
+   * - TEST low before a fresh sweep
+     - across at least one rising edge
+     - clears the stepper
+   * - Rising edges from TRST_N to DONE, WALK high
+     - 20
+     - 2 consumed, 18 states
+   * - Rising edges from TRST_N to DONE, WALK low
+     - 258
+     - 2 consumed, 256 states
+   * - Walk at 80 kHz, WALK high
+     - 18 states of 12.5 us
+     - top testbench; every state within 0.342 LSB (CI 2026-12-21)
+
+At the rated 10 MHz, 100 ns a state, the output cannot follow the walk. The
+recorded miss is in section 8.3.
+
+7. Inversion coefficients
+=========================
+
+The unit match, the 0.3 V compliance of the output branches at the slow
+corner and the start-up time bound every inversion coefficient (IC). The
+unit source runs at IC 3 with WL = 6.2 um2 (W 0.72 um), which gives a unit
+sigma of 1.6 % at -20 C with the kit's threshold, current-factor and width
+terms, and so a sigma near 0.18 LSB on the 63 to 64 step. A lower IC would
+raise gm/I and with it the threshold term, and a larger unit would load VBP
+and slow the start-up. The cascodes stay under 1 um2 so that VBPC stays
+light. The output stack gets the low ICs, since it must stay saturated at
+0.3 V when slow and cold. The following table gives the main devices at
+the typical corner and the corners that bound them (first-cut schematic
+operating points).
+
+======================== ============ ======= ======= ======= ================================
+Device                   W / L (um)   IC slow IC tt   IC fast Bound that sets it
+======================== ============ ======= ======= ======= ================================
+Unit source              0.72 / 8.6   2.8     2.9     3.4     match
+Unit cascode             1.0 / 0.8    0.19    0.20    0.23    start-up, light VBPC
+Steering switch (unit)   1.0 / 1.2    0.28    0.29    0.34    cascode headroom
+Mirror source            25 / 7x0.18  0.36    0.44    0.62    compliance, leakage at fast
+Mirror cascode           54 / 0.5     0.07    0.08    0.11    compliance at 0.3 V when slow
+Reference 1x device      9 / 4, m 4   0.13    0.15    0.21    weak inversion for UT ln 8
+======================== ============ ======= ======= ======= ================================
+
+The mirror source is a stack of seven short segments, because a single
+long device leaks more than code 1 at ff and 85 C with its gate at VSS. At
+slow and full scale the mirror source keeps 21 mV and its cascode 17.5 mV
+above saturation (schematic operating point), short of the 30 mV of the
+headroom budget, and the full scale moves 0.64 % over the output range
+(swing bench, slow, extracted array, CI run of 2026-12-21).
+
+8. Records
+==========
+
+The records below are too long for CI and are made by make targets from the
+configuration ``records/records.toml``, which includes the project's own.
+Every figure comes from one run of ``make records`` on 2026-12-21, whose
+folders, logs and summary lie under build/records. The unit array is
+extracted from its layout and the other blocks are simulated from their
+schematics, with no mismatch. The CPU time of each record, one thread a
+run, is given in the following table.
+
+============== ========================== ==== ========
+Record         Target                     Runs CPU time
+============== ========================== ==== ========
+ref_drift      make records-ref-drift     3    485 s
+testmode_open  make records-testmode-open 9    527 s
+top_10mhz      make records-top-10mhz     3    683 s
+noise          make records-noise         1    47 s
+compliance     make records-compliance    3    227 s
+transfer       make records-transfer      3    302 s
+powerup        make records-powerup       1    125 s
+============== ========================== ==== ========
+
+8.1 Reference drift
+-------------------
+
+The reference current was read from -20 to 85 C at each corner's process,
+supply and passives with the trim code that the ref bench's search chose at
+27 C (``make records-ref-drift``, ref_drift bench). The drift is stated as
+(largest - least) / (I at 27 C x 105 K), and the following table gives it
+with the current at each temperature.
+
+====== ==== ======= ======= ======= ======= ======= ======== ====== ======
+Corner Trim -20 C   0 C     27 C    50 C    85 C    Drift    -20 C  85 C
+====== ==== ======= ======= ======= ======= ======= ======== ====== ======
+tt     9    0.742   0.840   0.989   1.134   1.418   6509     -25.0  +43.4
+slow   14   0.733   0.831   0.979   1.122   1.376   6248     -25.1  +40.5
+fast   1    0.739   0.837   0.989   1.153   1.528   7598     -25.2  +54.5
+====== ==== ======= ======= ======= ======= ======= ======== ====== ======
+
+Currents are in uA, the drift in ppm/K and the last two columns in % against
+27 C. The reference follows UT/R with rhigh at -2300 ppm/K, so it rises
+about 0.65 %/K, and the unit currents, the full scale and the bias branches
+follow it.
+
+8.2 Test mode with the other pin open
+-------------------------------------
+
+The testmode testbench was run with the unselected branch's pin open
+instead of on its receiver load, at each corner and at -20, 27 and 85 C
+(``make records-testmode-open``, testmode_open bench). The load resistor
+of that pin is raised to 1 Tohm, so the pin falls to within 0.12 mV of VSS
+and the off test gate of the unselected branch sees the tester's 0.6 V on
+PAD across it. The following table gives the pad current against the
+selected branch's pin current in normal mode, the worse of the two
+branches, and the pad's excess current.
+
+====== ========== ========== ==========
+Corner -20 C      27 C       85 C
+====== ========== ========== ==========
+tt     0.0003 %   0.0049 %   0.048 %
+slow   0.0001 %   0.0005 %   0.0078 %
+fast   0.0030 %   0.027 %    0.183 %
+====== ========== ========== ==========
+
+The worst case is fast at 85 C, where the pad reads 17.9 nA (0.183 %) above
+the branch, against 0.0003 % with the other pin on its load (CI run of
+2026-12-21). Both lie within the specification's 2 % and the plan's 30 nA
+for leakage into the pad, so a tester may leave the other pin open.
+
+8.3 Walk at the rated 10 MHz tester clock
+-----------------------------------------
+
+The whole circuit walked with WALK high at the rated 10 MHz tester clock,
+100 ns a state, at each corner (``make records-top-10mhz``, top_10mhz
+bench, sequencer in d_cosim). The tester holds TEST low until 20 us after
+the supply ramp, so that the circuit has settled at code 0, and reads each
+state 5 ns before the edge that ends it. Each state is judged against code
+x FS / 127, where FS is the full scale read 5 us after the last edge, once
+the output has settled. The following table gives the result, which is a
+listed miss.
+
+====== =========== ============== ============= ==================
+Corner Code errors Worst state    A at code 127 Settled full scale
+====== =========== ============== ============= ==================
+tt     16 of 18    126.6 LSB      0.019 uA      6.295 uA
+slow   15 of 18    127.0 LSB      0.002 uA      4.662 uA
+fast   15 of 18    111.6 LSB      1.184 uA      9.766 uA
+====== =========== ============== ============= ==================
+
+The logic is right at 10 MHz (DONE is set after the 20th rising edge and
+in no earlier state at every corner), but the output hardly moves within
+100 ns, because the mirror loop settles in microseconds (code-step settling
+4.95 us at slow). A pad reading therefore needs a state of at least 10 us,
+as section 6 states.
+
+8.4 Output current noise
+------------------------
+
+The output current noise was estimated with ngspice's small-signal noise
+analysis at tt and full scale, with TEST low (``make records-noise``, noise
+bench). The operating point comes from a saved power-up state, and the
+current into IOUTA's receiver load (0.6 V behind 1 kohm) is sensed by a
+current-controlled source, so the load's own noise adds almost nothing.
+The estimate leaves out the switching of the logic and every transient
+effect, since the analysis is linear about one operating point. The
+following table gives the result.
+
+=================================== ==================
+Figure                              Estimate
+=================================== ==================
+Integrated, 1 Hz to 1 MHz           7.36 nA rms
+Against full scale (6.296 uA)       1170 ppm
+Spot noise at 1 Hz                  763 pA/sqrt(Hz)
+Spot noise at 1 kHz                 26.1 pA/sqrt(Hz)
+Spot noise at 100 kHz               10.1 pA/sqrt(Hz)
+Spot noise at 1 MHz                 4.2 pA/sqrt(Hz)
+=================================== ==================
+
+Flicker noise dominates below about 10 kHz. The reference gives 73.6 % of
+the noise power, the output mirror 13.9 %, the unit array 12.5 % and the
+cascode bias 0.1 %. The kit's rhigh resistors (r3_cmc model) make noise in
+the analysis: each of the 40 in the design lists its body thermal, body
+flicker and end-resistance sources, and together they give 2.31 nA rms,
+9.8 % of the noise power, nearly all of it from the reference's resistor
+chain. No resistor noise was added by hand.
+
+9. Typical curves
+=================
+
+The curves below come from the records of section 8, drawn by
+``make plots RUN=build/records`` (doc/plots.gp). The unit array is
+extracted from its layout and the other blocks are simulated from their
+schematics.
+
+The transfer curve, DNL and INL of both branches at tt come from mismatch
+sample 1 of the linearity testbench (``make records-transfer``), each code
+held 5.2 us and each branch against its own endpoint LSB. This sample
+reaches a DNL of 0.22 LSB at code 1 and an INL of 0.77 LSB on branch B,
+whose gain bows along the codes with the mirror's threshold mismatch.
+
+.. image:: transfer.png
+   :width: 640
+
+The full scale on IOUTA from 0 to 1.2 V at each corner comes from the
+compliance record (``make records-compliance``). Over 0.3 to 0.9 V it
+changes by 0.82 % at tt, 0.64 % at slow and 1.13 % at fast, and it stays
+within 2 % of its value at 0.6 V down to 0.20, 0.15 and 0.20 V.
+
+.. image:: compliance.png
+   :width: 640
+
+The power-up of codes 1 and 127 at tt after a 10 us supply ramp comes from
+the startup testbench (``make records-powerup``), each scaled to its final
+value. Both settle within 10 % 0.94 us after the ramp. Code 127 overshoots
+to 2.8 times its final value before the ramp ends, when the reference
+starts and the array's current charges SUM and the bit lines.
+
+.. image:: powerup.png
+   :width: 640
+
+The reference current from -20 to 85 C at each corner, at its 27 C trim
+code, comes from the drift record of section 8.1.
+
+.. image:: drift.png
+   :width: 640
