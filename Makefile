@@ -196,13 +196,14 @@ records-transfer: all
 records-powerup: all
 	$(call record,powerup,signoff/argbiasdac.toml,startup --corner tt --samples 0)
 
-# Every record's table, log and CPU time in one file
+# Every record's command, CPU time, table and values at each run in one file
 records-summary:
 	@for name in $(RECORDS); do \
 	    echo "## $$name"; echo; \
 	    grep -h '^signoff\|^started\|^exit' build/records/$$name.log; cat build/records/$$name.time; echo; \
 	    if test -s build/records/$$name/spec/table.md; then cat build/records/$$name/spec/table.md; \
 	    else echo "no table"; fi; echo; \
+	    echo '```'; cat build/records/$$name/spec/values.csv; echo '```'; echo; \
 	done > build/records/summary.md
 	@echo "build/records/summary.md"
 
