@@ -63,6 +63,10 @@ test no_total {a listing without onoise_total fails} -body {
     judged no_total
 } -returnCodes error -match glob -result {*no onoise_total*}
 
+test zero_total {an analysis that gave no noise at all fails} -body {
+    judged zero_total
+} -returnCodes error -match glob -result {*gave nothing*}
+
 test missing {a missing listing fails} -body {
     judged absent
 } -returnCodes error -match glob -result {*no noise listing*}
