@@ -523,9 +523,9 @@ instead of on its receiver load, at each corner and at -20, 27 and 85 C
 (``make records-testmode-open``, testmode_open bench). The load resistor
 of that pin is raised to 1 Tohm, so the pin falls to within 0.12 mV of VSS
 and the off test gate of the unselected branch sees the tester's 0.6 V on
-PAD across it. The following table gives the pad current against the
-selected branch's pin current in normal mode, the worse of the two
-branches, and the pad's excess current.
+PAD across it. The following table gives the deviation of the pad current
+from the selected branch's pin current in normal mode, the worse of the two
+branches.
 
 ====== ========== ========== ==========
 Corner -20 C      27 C       85 C
@@ -537,8 +537,9 @@ fast   0.0030 %   0.027 %    0.183 %
 
 The worst case is fast at 85 C, where the pad reads 17.9 nA (0.183 %) above
 the branch, against 0.0003 % with the other pin on its load (CI run of
-2026-12-21). Both lie within the specification's 2 % and the plan's 30 nA
-for leakage into the pad, so a tester may leave the other pin open.
+2026-12-21). Both lie within the specification's 2 % and within the 30 nA
+budgeted for leakage into the pad, so a tester may leave the other pin
+open.
 
 8.3 Walk at the rated 10 MHz tester clock
 -----------------------------------------
@@ -560,10 +561,10 @@ slow   15 of 18    127.0 LSB      0.002 uA      4.662 uA
 fast   15 of 18    111.6 LSB      1.184 uA      9.766 uA
 ====== =========== ============== ============= ==================
 
-The logic is right at 10 MHz (DONE is set after the 20th rising edge and
-in no earlier state at every corner), but the output hardly moves within
-100 ns, because the mirror loop settles in microseconds (code-step settling
-4.95 us at slow). A pad reading therefore needs a state of at least 10 us,
+DONE is set after the 20th rising edge and in no earlier state at every
+corner, so the sequence itself is right at 10 MHz. The output hardly moves
+within 100 ns, because the mirror loop settles in microseconds (code-step
+settling 4.95 us at slow). A pad reading therefore needs a state of at least 10 us,
 as section 6 states.
 
 8.4 Output current noise
@@ -591,11 +592,11 @@ Spot noise at 1 MHz                 4.2 pA/sqrt(Hz)
 
 Flicker noise dominates below about 10 kHz. The reference gives 73.6 % of
 the noise power, the output mirror 13.9 %, the unit array 12.5 % and the
-cascode bias 0.1 %. The kit's rhigh resistors (r3_cmc model) make noise in
-the analysis: each of the 40 in the design lists its body thermal, body
-flicker and end-resistance sources, and together they give 2.31 nA rms,
-9.8 % of the noise power, nearly all of it from the reference's resistor
-chain. No resistor noise was added by hand.
+cascode bias 0.1 %. The kit's rhigh resistors make noise in the analysis.
+Each of the 40 in the design (kit model r3_cmc) lists its body thermal,
+body flicker and end-resistance sources, and together they give 2.31 nA
+rms, 9.8 % of the noise power, nearly all of it from the reference's
+resistor chain. No resistor noise was therefore added by hand.
 
 9. Typical curves
 =================
@@ -624,7 +625,8 @@ within 2 % of its value at 0.6 V down to 0.20, 0.15 and 0.20 V.
 
 The power-up of codes 1 and 127 at tt after a 10 us supply ramp comes from
 the startup testbench (``make records-powerup``), each scaled to its final
-value. Both settle within 10 % 0.94 us after the ramp. Code 127 overshoots
+value. Both stay within 10 % of their final values from 0.94 us after the
+ramp on. Code 127 overshoots
 to 2.8 times its final value before the ramp ends, when the reference
 starts and the array's current charges SUM and the bit lines.
 
