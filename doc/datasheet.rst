@@ -72,7 +72,7 @@ analog core and are not pins of the IP.
      - 0 V
    * - TRIM[3:0]
      - input
-     - reference trim code, 1000 untrimmed; a higher code gives a higher current
+     - reference trim code (1000 untrimmed), a higher code giving a higher current
      - VSS or VDD, static
    * - CODE_IN[6:0]
      - input
@@ -88,7 +88,7 @@ analog core and are not pins of the IP.
      - VSS or VDD
    * - TCLK
      - input
-     - tester clock; each rising edge advances one state in test mode
+     - tester clock, whose rising edges advance the state in test mode
      - VSS or VDD, at most 10 MHz
    * - TRST_N
      - input
@@ -108,7 +108,7 @@ analog core and are not pins of the IP.
      - 0.6 V tester load
    * - DUMP
      - output (sink)
-     - unit currents of the bits that are off; tied to VSS by the integrator
+     - unit currents of the bits that are off, tied to VSS by the integrator
      - VSS
 
 3. Operating conditions
@@ -432,7 +432,7 @@ the pad is read.
      - 2 consumed, 256 states
    * - Walk at 80 kHz, WALK high
      - 18 states of 12.5 us
-     - top testbench; every state within 0.342 LSB (CI 2026-12-21)
+     - top testbench, every state within 0.342 LSB (CI 2026-12-21)
 
 At the rated 10 MHz, 100 ns a state, the output cannot follow the walk. The
 recorded miss is in section 8.3.

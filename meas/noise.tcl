@@ -41,7 +41,7 @@ proc noise::read {path} {
     return $values
 }
 
-# A source is a name that no other name extends with an underscore; the
+# A source is a name that no other name extends with an underscore. The
 # device lines above the sources are left out, since the OSDI devices give
 # them in other units. Values are rms, so sources add in squares.
 proc noise::sources {values} {

@@ -47,7 +47,7 @@ set resumed = "$&resumed_fs"
 noise v(sense) vloada dec 20 1 1meg 1
 
 * The integrated plot is current after the analysis and the spectrum is
-* the one before it; their numbers depend on the plots made before.
+* the one before it. Their numbers depend on the plots made before.
 set totals_plot = "$curplot"
 print all > noise_totals.txt
 let total = onoise_total
