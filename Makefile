@@ -148,6 +148,106 @@ build/crossings/%/spec/table.md: $(CROSSING_INPUTS)
 	@tail -n 3 build/crossings/$*.log
 
 # -----------------------------------------------------------------------------
+# Records outside CI
+# -----------------------------------------------------------------------------
+# Each record runs the benches of records/records.toml at the corners that it
+# names and leaves its folder under build/records, with the log of signoff
+# sim and the CPU time of all its runs. A record that misses a row still
+# leaves its table, so the exit status of signoff sim is kept in the log
+# rather than stopping make; a record without a table fails.
+
+RECORD_CONFIG  := records/records.toml
+RECORD_JOBS    ?= 3
+RECORDS        := ref_drift testmode_open top_10mhz noise compliance transfer powerup
+RECORD_CORNERS := tt,slow,fast
+
+# record NAME, CONFIG, then the benches and options of signoff sim; a list
+# of corners goes in through a variable, since call splits at commas
+define record
+	@mkdir -p build/records
+	@echo "signoff sim $(2) $(3) -j $(RECORD_JOBS) --out build/records/$(1)" | tee build/records/$(1).log
+	@date -u "+started %Y-%m-%d %H:%M UTC" >> build/records/$(1).log
+	@/usr/bin/time -f "cpu_s = %U user + %S system" -o build/records/$(1).time \
+	    signoff sim $(2) $(3) -j $(RECORD_JOBS) --out build/records/$(1) \
+	    >> build/records/$(1).log 2>&1; echo "exit status $$?" >> build/records/$(1).log
+	@tail -n +2 build/records/$(1).log; cat build/records/$(1).time
+	@test -s build/records/$(1)/spec/table.md
+endef
+
+.PHONY: records records-summary $(RECORDS:%=records-%) records-ref-drift records-testmode-open records-top-10mhz
+
+records: records-model $(RECORDS:%=records-%) records-summary
+
+records-ref-drift: records-ref_drift
+records-testmode-open: records-testmode_open
+records-top-10mhz: records-top_10mhz
+
+records-ref_drift: all
+	$(call record,ref_drift,$(RECORD_CONFIG),ref_drift --corner $(RECORD_CORNERS))
+
+records-testmode_open: all
+	$(call record,testmode_open,$(RECORD_CONFIG),testmode_open --corner $(RECORD_CORNERS))
+
+records-top_10mhz: all
+	$(call record,top_10mhz,$(RECORD_CONFIG),top_10mhz --corner $(RECORD_CORNERS))
+
+records-noise: all
+	$(call record,noise,$(RECORD_CONFIG),noise --corner tt)
+
+records-compliance: all
+	$(call record,compliance,$(RECORD_CONFIG),compliance --corner $(RECORD_CORNERS))
+
+# Curves of the datasheet from the CI configuration's own benches at tt: the
+# linearity sweep on two mismatch samples, and the power-up of codes 1 and
+# 127 with no mismatch.
+records-transfer: all
+	$(call record,transfer,signoff/argbiasdac.toml,linearity --corner tt --samples 2)
+
+records-powerup: all
+	$(call record,powerup,signoff/argbiasdac.toml,startup --corner tt --samples 0)
+
+# Every record's command, CPU time, table and values at each run in one file
+records-summary:
+	@for name in $(RECORDS); do \
+	    echo "## $$name"; echo; \
+	    grep -h '^signoff\|^started\|^exit' build/records/$$name.log; cat build/records/$$name.time; echo; \
+	    if test -s build/records/$$name/spec/table.md; then cat build/records/$$name/spec/table.md; \
+	    else echo "no table"; fi; echo; \
+	    echo '```'; cat build/records/$$name/spec/values.csv; echo '```'; echo; \
+	done > build/records/summary.md
+	@echo "build/records/summary.md"
+
+# -----------------------------------------------------------------------------
+# Curves of the datasheet
+# -----------------------------------------------------------------------------
+# make plots RUN=build/records draws the curves from that folder's runs as
+# well as the array's picture. Each data file is the first that matches
+# under RUN, and a curve whose data is missing stops the target.
+
+CURVES := doc/transfer.png doc/compliance.png doc/powerup.png doc/drift.png
+
+ifneq ($(RUN),)
+plots: curves
+endif
+
+define find_data
+$$(find $(RUN) -path '$(1)' | sort | head -n 1)
+endef
+
+.PHONY: curves
+curves: doc/plots.gp
+	@command -v gnuplot > /dev/null || { echo "gnuplot is missing (Debian package gnuplot-nox)"; exit 1; }
+	@codes="$(call find_data,*/spec/linearity/tt_sample_1/codes.txt)"; \
+	startup="$(call find_data,*/spec/startup/tt/startup_1.txt)"; \
+	compliance="$(call find_data,*/spec/compliance/tt/compliance.txt)"; \
+	drift="$(call find_data,*/spec/ref_drift/tt/drift.txt)"; \
+	for file in "$$codes" "$$startup" "$$compliance" "$$drift"; do \
+	    test -s "$$file" || { echo "a data file is missing under $(RUN)"; exit 1; }; done; \
+	echo "transfer   $$codes"; echo "power-up   $$startup"; \
+	echo "compliance $$compliance"; echo "drift      $$drift"; \
+	gnuplot -e "codes='$$codes'; startup='$$startup'; compliance='$$compliance'; drift='$$drift'" doc/plots.gp
+
+# -----------------------------------------------------------------------------
 # Model records, outside CI
 # -----------------------------------------------------------------------------
 # The model bench runs at every process corner and temperature, and the model
@@ -155,13 +255,12 @@ build/crossings/%/spec/table.md: $(CROSSING_INPUTS)
 # run that fails still leaves the others, so its exit status is ignored here
 # and meas/model_records.tcl lists it in the summary and fails.
 
-RECORD_CORNERS := tt slow fast
-RECORD_TEMPS   := -20 27 85
-RECORD_JOBS    ?= 3
+MODEL_CORNERS := tt slow fast
+MODEL_TEMPS   := -20 27 85
 
 records-model: all
 	@mkdir -p build/records
-	for corner in $(RECORD_CORNERS); do for temp in $(RECORD_TEMPS); do \
+	for corner in $(MODEL_CORNERS); do for temp in $(MODEL_TEMPS); do \
 	    echo $$corner $$temp; done; done | \
 	    xargs -P $(RECORD_JOBS) -n 2 sh -c 'signoff sim signoff/argbiasdac.toml model \
 	        --corner $$0 --at temp=$$1 --out build/records/model-$$0-$$1 \
