@@ -35,7 +35,7 @@ let points[0] = 0
 alter vcode_select dc = 0
 alter @vcode_select[pwl] = points
 save vloada#branch
-tran 20n 130u
+tran 0.1u 130u
 
 * -----------------------------------------------------------------------------
 * Final value of every state

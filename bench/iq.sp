@@ -15,7 +15,7 @@ xdut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 .control
 alter vcode_select dc = 0
 save vsupply#branch vdump#branch vloada#branch vloadb#branch vtester#branch
-tran 50n 50u
+tran 1u 50u
 
 let supply_current = -i(vsupply)
 let dump_current = i(vdump)

@@ -39,7 +39,7 @@ end
 alter vtrim_select dc = 0
 alter @vtrim_select[pwl] = points
 save vmeter_dac#branch
-tran 0.1u 170u
+tran 1u 170u
 
 let current = i(vmeter_dac) / 2
 let window = 10e-6
@@ -75,7 +75,7 @@ set default_current = "$&default_current"
 alterparam trim_code = $best_code
 reset
 save vmeter_dac#branch
-tran 0.1u 40u
+tran 1u 40u
 let current = i(vmeter_dac) / 2
 meas tran corner_current find current at=39.9e-6
 echo "trim code $best_code at the corner: $&corner_current A"

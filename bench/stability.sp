@@ -30,7 +30,7 @@ foreach code 127 1
   alterparam code = $code
   alterparam supply_dc = 0
   reset
-  tran 0.1u 40u
+  tran 1u 40u
   wrnodev live_state.txt
   shell tclsh $ROOT/bench/resume_state.tcl run.sp live_state.txt ac_deck.sp code=$code trim_code=$trim_code supply_dc=$vsup
   source ac_deck.sp

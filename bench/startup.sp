@@ -19,7 +19,7 @@ xdut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 foreach code 1 127
   alter vcode_select dc = $code
   save vloada#branch
-  tran 20n 60u
+  tran 0.1u 60u
   let current = -i(vloada)
   wrdata startup_{$code}.txt current
   let final = -1

@@ -26,7 +26,7 @@ end
 let points[0] = 10e-6
 alter @vsupply[pwl] = points
 save vloada#branch
-tran 0.1u 110u
+tran 1u 110u
 
 let current = -i(vloada)
 let fs_high = 0

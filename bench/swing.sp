@@ -23,7 +23,7 @@ end
 alter vloada dc = 0.3
 alter @vloada[pwl] = points
 save vloada#branch
-tran 0.1u 160u
+tran 1u 160u
 
 let current = -i(vloada)
 let fs_high = 0

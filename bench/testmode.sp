@@ -15,7 +15,7 @@ xdut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 * Normal mode, test mode with A and test mode with B, each from power-up, so
 * that no run has the pad switched under it.
 save vloada#branch vloadb#branch vtester#branch
-tran 0.1u 30u
+tran 1u 30u
 let pin_a_current = -i(vloada)
 let pin_b_current = -i(vloadb)
 meas tran pin_a find pin_a_current at=29.9e-6
@@ -26,7 +26,7 @@ set pin_b = "$&pin_b"
 alterparam test_level = 1
 reset
 save vtester#branch
-tran 0.1u 30u
+tran 1u 30u
 let pad_current = -i(vtester)
 meas tran pad_a find pad_current at=29.9e-6
 set pad_a = "$&pad_a"
@@ -34,7 +34,7 @@ set pad_a = "$&pad_a"
 alterparam sel_level = 1
 reset
 save vtester#branch
-tran 0.1u 30u
+tran 1u 30u
 let pad_current = -i(vtester)
 meas tran pad_b find pad_current at=29.9e-6
 

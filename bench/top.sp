@@ -15,7 +15,7 @@ xdut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 .control
 alterparam cosim = 1
 reset
-tran 0.1u 245u
+tran 1u 245u
 
 let pad_current = -i(vtester)
 let half = 0.5 * $vsup
