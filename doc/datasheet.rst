@@ -1,6 +1,6 @@
 ..
    ============================================================================
-   datasheet.rst  --  argbiasdac bias-current DAC datasheet (draft)
+   datasheet.rst  --  argbiasdac bias-current DAC datasheet
    ============================================================================
 
 ######################################################
@@ -173,13 +173,16 @@ fast   ff      1.32 V 85 C        bcs
 ==========
 
 The following table gives every row of the specification and the project's
-own rows with the worst figure over the corners that the row names. The
-figures come from the CI run on a clean clone of 2026-12-21 (``.ci/run``,
-SIGNOFF OPEN for argbiasdac and SIGNOFF PASS for dac_array). In the
+own rows with the worst figure over the corners that the row names. Every
+figure comes from the CI run on a clean clone of commit 439df32 on
+2026-12-21 (``.ci/run``, 1384 s on 8 cores, SIGNOFF OPEN for argbiasdac and
+SIGNOFF PASS for dac_array), named CI 439df32 in the table. In the
 whole-circuit testbenches the unit array is the netlist extracted from its
 layout (capacitance only) and the other blocks are simulated from their
-schematics with estimated wire loads. Rows without a figure are not built
-yet.
+schematics with estimated wire loads. The model row compares the Verilog-A
+model, fitted at each corner from block runs of the extracted array and the
+output mirror, with the whole circuit. The sequencer rows run once, with no
+analog corner, and the flow times its own slow and fast libraries.
 
 .. list-table::
    :header-rows: 1
@@ -196,149 +199,166 @@ yet.
      - 1.259 uA
      - fast
      - schematic
-     - CI 2026-12-21
+     - CI 439df32
    * - Reference current, best trim code, 27 C
      - 0.95 to 1.05 uA
      - 0.979 uA
      - slow
      - schematic
-     - CI 2026-12-21
+     - CI 439df32
    * - Reference start-up on a 1 ms supply ramp (von)
      - at most 1.08 V
      - 0.718 V
      - fast
      - schematic
-     - CI 2026-12-21
+     - CI 439df32
    * - DNL, 20 mismatch samples, both branches
      - at most 0.7 LSB
      - 0.533 LSB
      - slow, sample 10
      - extracted array
-     - CI 2026-12-21
+     - CI 439df32
    * - INL, 20 mismatch samples, both branches
      - at most 1 LSB
      - 1.005 LSB, missed
      - slow, sample 1, branch B
      - extracted array
-     - CI 2026-12-21
+     - CI 439df32
    * - DNL, stretch
      - at most 0.5 LSB
      - 0.533 LSB, missed (stretch)
      - slow, sample 10
      - extracted array
-     - CI 2026-12-21
+     - CI 439df32
    * - Full-scale change, output 0.3 to 0.9 V
      - at most 2 %
      - 0.64 %
      - slow
      - extracted array
-     - CI 2026-12-21
+     - CI 439df32
    * - Full-scale change, supply 1.08 to 1.32 V
      - at most 2 %
      - 0.72 %
      - slow
      - extracted array
-     - CI 2026-12-21
+     - CI 439df32
    * - Settling after a 10 us supply ramp, codes 1 and 127
      - at most 5 us
-     - 3.69 us
+     - 3.71 us
      - slow
      - extracted array
-     - CI 2026-12-21
+     - CI 439df32
    * - Supply current at code zero
      - at most 6 uA
      - 4.90 uA
      - tt
      - extracted array
-     - CI 2026-12-21
+     - CI 439df32
    * - Pad against branch, full scale, -20 to 85 C
      - at most 2 %
-     - 0.0003 %
+     - 0.0002 %
      - fast, 85 C
      - extracted array
-     - CI 2026-12-21
+     - CI 439df32
    * - Phase margin of the mirror loop, codes 1 and 127
      - at least 45 deg
      - 51.4 deg
      - tt
      - extracted array
-     - CI 2026-12-21
+     - CI 439df32
+   * - Model against the whole circuit, full scale
+     - at most 2 %
+     - 0.036 %
+     - slow
+     - model, extracted array
+     - CI 439df32
    * - Whole circuit, full scale at the pad
      - 6.03 to 6.67 uA
      - 6.296 uA
      - tt
      - extracted array
-     - CI 2026-12-21
+     - CI 439df32
    * - Whole circuit, codes more than 1 LSB off
      - 0
      - 0
      - every corner
      - extracted array
-     - CI 2026-12-21
-   * - Model against the extracted array, full scale
-     - at most 2 %
-     -
-     -
-     - model
-     -
-   * - Sequencer bench, failed checks
+     - CI 439df32
+   * - Sequencer bench around the model, failed checks
      - 0
-     -
-     -
-     - model
-     -
+     - 0 of 2537
+     - once
+     - RTL and model
+     - CI 439df32
    * - Sequencer reset test, unknown output bits
      - 0
-     -
-     -
-     - logic
-     -
+     - 0 of 54
+     - once
+     - RTL
+     - CI 439df32
    * - Sequencer flow, route violations
      - 0
-     -
-     -
-     - layout
-     -
-   * - Sequencer flow, setup and hold slack at slow and fast
+     - 0
+     - once
+     - stock flow
+     - CI 439df32
+   * - Sequencer flow, setup slack, 5 % derate
      - at least 0 ns
-     -
-     -
-     - layout
-     -
+     - 58.90 ns
+     - slow library
+     - stock flow
+     - CI 439df32
+   * - Sequencer flow, hold slack, 5 % derate
+     - at least 0 ns
+     - 0.126 ns
+     - fast library
+     - stock flow
+     - CI 439df32
    * - Array alone: DNL of the seven bit currents
      - at most 0.7 LSB
      - 0.583 LSB
      - slow, sample 10
      - extracted array
-     - CI 2026-12-21
+     - CI 439df32
    * - Steps from code 0 to 3 (own row)
      - at most 0.3 LSB
      - 0.172 LSB
      - fast
      - extracted array
-     - CI 2026-12-21
+     - CI 439df32
    * - Code-step settling to 0.1 LSB (own row)
      - at most 5 us
-     - 4.95 us
+     - 4.953 us
      - slow
      - extracted array
-     - CI 2026-12-21
+     - CI 439df32
    * - Worst state of the walk (own row)
      - at most 0.5 LSB
-     - 0.342 LSB
+     - 0.343 LSB
      - fast
      - extracted array
-     - CI 2026-12-21
+     - CI 439df32
    * - Swing at fast and 1.08 V (own row)
      - at most 2 %
      - 1.13 %
      - fast
      - extracted array
-     - CI 2026-12-21
+     - CI 439df32
+   * - Branch gain against 1:1 (own row)
+     - at most 2 %
+     - 0.62 %
+     - fast
+     - output mirror block run
+     - CI 439df32
 
 INL misses its limit by 0.005 LSB on one branch of one of the 60 runs. The
 row stands on the project's pending list until the output mirror is
-enlarged and its loop compensated again.
+enlarged and its loop compensated again. Every planted fault was caught in
+the same run: the start-up fault through the reference start-up row, the
+output mirror's input stack at twice its size through the branch-gain row
+(49.8 % to 49.9 % at the three corners), a sequencer that skips code 127
+through the sequencer bench (274 failed checks) and a unit of bit 5 wired
+to bit 4 through LVS.
 
 5. Trim procedure
 =================
@@ -357,8 +377,7 @@ is as follows.
    TRIM[3:0] from then on.
 
 The ref testbench makes the same search on the reference current itself,
-keeping the code nearest 1 uA. In the CI run of 2026-12-21 (ref bench,
-schematic) the untrimmed code 1000 gave 0.76 to 1.26 uA over the corners,
+keeping the code nearest 1 uA. In CI 439df32 (ref bench, schematic) the untrimmed code 1000 gave 0.76 to 1.26 uA over the corners,
 and the best code lay between 1 and 14, never at an end. The following
 table gives the code that it chose at each corner and the reference
 current at that code.
@@ -411,7 +430,7 @@ the pad is read.
      - sequencer timed at a 100 ns clock by the flow (section 4)
    * - TCLK period for a pad reading
      - at least 10 us (100 kHz)
-     - code-step settling is 4.95 us to 0.1 LSB at slow
+     - code-step settling is 4.953 us to 0.1 LSB at slow
    * - Pad reading in each state
      - at the end of the state, before the next rising edge
      - the testbench reads 0.1 us before the edge
@@ -432,7 +451,7 @@ the pad is read.
      - 2 consumed, 256 states
    * - Walk at 80 kHz, WALK high
      - 18 states of 12.5 us
-     - top testbench, every state within 0.342 LSB (CI 2026-12-21)
+     - top testbench, every state within 0.343 LSB (CI 439df32)
 
 At the rated 10 MHz, 100 ns a state, the output cannot follow the walk. The
 recorded miss is in section 8.3.
@@ -468,15 +487,18 @@ long device leaks more than code 1 at ff and 85 C with its gate at VSS. At
 slow and full scale the mirror source keeps 21 mV and its cascode 17.5 mV
 above saturation (schematic operating point), short of the 30 mV of the
 headroom budget, and the full scale moves 0.64 % over the output range
-(swing bench, slow, extracted array, CI run of 2026-12-21).
+(swing bench, slow, extracted array, CI 439df32).
 
 8. Records
 ==========
 
 The records below are too long for CI and are made by make targets from the
-configuration ``records/records.toml``, which includes the project's own.
-Every figure comes from one run of ``make records`` on 2026-12-21, whose
-folders, logs and summary lie under build/records. The unit array is
+configuration ``records/records.toml``, which includes the project's own,
+and for the model from the project's own model bench. Every figure comes
+from one run of each target on 2026-12-21, whose folders, logs and summary
+lie under build/records. They ran before the testbenches' time-step limits
+were relaxed for CI 439df32, a change that moved the CI figures by at most
+0.014 us and 0.0007 %. The unit array is
 extracted from its layout and the other blocks are simulated from their
 schematics, with no mismatch. The CPU time of each record, one thread a
 run, is given in the following table.
@@ -484,6 +506,7 @@ run, is given in the following table.
 ============== ========================== ==== ========
 Record         Target                     Runs CPU time
 ============== ========================== ==== ========
+model          make records-model         9    562 s
 ref_drift      make records-ref-drift     3    485 s
 testmode_open  make records-testmode-open 9    527 s
 top_10mhz      make records-top-10mhz     3    683 s
@@ -536,8 +559,8 @@ fast   0.0030 %   0.027 %    0.183 %
 ====== ========== ========== ==========
 
 The worst case is fast at 85 C, where the pad reads 17.9 nA (0.183 %) above
-the branch, against 0.0003 % with the other pin on its load (CI run of
-2026-12-21). Both lie within the specification's 2 % and within the 30 nA
+the branch, against 0.0002 % with the other pin on its load (CI
+439df32). Both lie within the specification's 2 % and within the 30 nA
 budgeted for leakage into the pad, so a tester may leave the other pin
 open.
 
@@ -564,8 +587,8 @@ fast   15 of 18    111.6 LSB      1.184 uA      9.766 uA
 DONE is set after the 20th rising edge and in no earlier state at every
 corner, so the sequence itself is right at 10 MHz. The output hardly moves
 within 100 ns, because the mirror loop settles in microseconds (code-step
-settling 4.95 us at slow). A pad reading therefore needs a state of at least 10 us,
-as section 6 states.
+settling 4.953 us at slow). A pad reading therefore needs a state of at
+least 10 us, as section 6 states.
 
 8.4 Output current noise
 ------------------------
@@ -597,6 +620,38 @@ Each of the 40 in the design (kit model r3_cmc) lists its body thermal,
 body flicker and end-resistance sources, and together they give 2.31 nA
 rms, 9.8 % of the noise power, nearly all of it from the reference's
 resistor chain. No resistor noise was therefore added by hand.
+
+8.5 Model at every corner and temperature
+-----------------------------------------
+
+The model bench was run at each process corner and at -20, 27 and 85 C
+(``make records-model``, model bench), and the model with that run's own
+parameters then gave every code on both branches on 0.6 V receivers. The
+trim code is chosen at 27 C. The following table gives the full scale of
+each branch and the largest DNL and INL over the 128 codes, each branch
+against its own endpoint LSB.
+
+====== ==== ==== ====== ====== ===== ===== ===== =====
+Corner Temp Trim FS A   FS B   DNL A DNL B INL A INL B
+====== ==== ==== ====== ====== ===== ===== ===== =====
+tt     -20  9    4.719  4.719  0.000 0.000 0.002 0.002
+tt     27   9    6.296  6.296  0.000 0.000 0.003 0.003
+tt     85   9    9.038  9.038  0.000 0.000 0.005 0.005
+slow   -20  14   4.661  4.661  0.000 0.000 0.002 0.002
+slow   27   14   6.230  6.230  0.000 0.000 0.003 0.003
+slow   85   14   8.757  8.757  0.000 0.000 0.005 0.005
+fast   -20  1    4.707  4.707  0.000 0.000 0.002 0.002
+fast   27   1    6.302  6.302  0.000 0.000 0.003 0.003
+fast   85   1    9.765  9.765  0.000 0.000 0.006 0.006
+====== ==== ==== ====== ====== ===== ===== ===== =====
+
+Full scale is in uA, DNL and INL in LSB. The model's bit currents come
+from a block run of the extracted array with no mismatch, so these records
+carry the array's systematic errors only (layout, finite output
+resistance), which stay under 0.01 LSB. The mismatch of the units and of
+the mirror is judged by the DNL and INL rows on 20 samples (section 4),
+not by the model. The full scale follows the reference over temperature
+(section 8.1).
 
 9. Typical curves
 =================

@@ -61,8 +61,8 @@ estimated wire loads, in the run named beside it.
      - Walk at the rated 10 MHz tester clock: the output needs microseconds per state.
      - Blocks main at every corner
      - The tester reads at 100 kHz or less; the logic is still timed at 10 MHz.
-     - top at 80 kHz at every corner; the 10 MHz top run belongs to the logic work and is not built yet
-     - Met. No code error at any corner; full scale 6.298 uA at tt. The 10 MHz run is not built.
+     - top at 80 kHz at every corner; ``make records-top-10mhz`` at every corner, kept as a listed miss
+     - Met at 80 kHz: no code error at any corner (CI). At 10 MHz (records of 2026-12-21, extracted array) 16 states are off at tt and 15 at slow and fast, while DONE comes after the 20th edge as it should; listed in signoff/pending (top_10mhz).
    * - 7
      - ref_startup ramped only to 1.08 V, so a reference that started after the ramp still passed.
      - The row could not fail where start-up is hardest
@@ -79,14 +79,14 @@ estimated wire loads, in the run named beside it.
      - Test mode at fast and 85 C with both normal gates off: the unselected branch's off test gate leaks 0.3 to 2.6% of full scale into the pad.
      - Blocks testmode at fast
      - Only the selected branch leaves its pin; the other stays on its receiver load.
-     - testmode at fast and 85 C; the run with the other pin open is not built yet
-     - Met. 0.0002% at fast and 85 C. The open-pin run is not made.
+     - testmode at every corner and at -20, 27 and 85 C; ``make records-testmode-open``
+     - Met. CI: 0.0003% at worst, fast and 85 C. With the other pin open (records of 2026-12-21, extracted array) 0.183% at fast and 85 C, within the 2% of the row.
    * - 10
      - Output stack at 0.3 V and 85 C: IC 1.3 to 2.5 needs more than the 0.29 V left.
      - Erodes margin; the fast, hot, 1.08 V crossing fails
      - Source IC 0.5 and cascode IC 0.1 at the hot full scale; the 30 mV rule stated for slow only.
-     - swing at slow; the swing run at fast and 1.08 V is a crossing run, not yet made
-     - Met at slow, 0.64%, with 21 and 17.5 mV of margin instead of 30 mV. The fast, 1.08 V run is not made.
+     - swing at slow; own row swing_fast_low_supply at fast and 1.08 V
+     - Met at slow, 0.64%, with 21 and 17.5 mV of margin instead of 30 mV (listed in signoff/pending, output_stack_margin). CI: 1.13% at fast and 1.08 V.
    * - 11
      - The steering switch, gate at VSS, was budgeted as a 50 mV drop, which needs W/L of 190 or more.
      - The budget did not describe the circuit
@@ -127,8 +127,8 @@ estimated wire loads, in the run named beside it.
      - Tester and sequencer can disagree on the state after TEST falls and after TRST_N is released.
      - Wrong codes on a tester
      - TEST low clears the stepper, and the first advance is the third rising edge of TCLK after TRST_N rises.
-     - The logic bench, which is not built yet
-     - Not run
+     - The logic bench: ngspice with the sequencer in d_cosim around the compiled model
+     - Met. CI: no failed check of 2537, among them TEST low clearing a finished stepper, the third rising edge after TRST_N rises as the first advance, TRST_N in mid-sweep and WALK changed in mid-sweep.
 
 2. Review of the first cut
 ==========================
@@ -161,19 +161,19 @@ its layout and the other blocks from their schematics.
      - CI: low_codes 0.172 LSB at fast. Draws: see 22.
    * - 16
      - The mirror fault as twice its fingers changes nothing, and the model's gain is never shown to move.
-     - Belongs to the model: m = 2 on the input stack, caught by a branch-gain row on the model bench.
-     - The model bench, not built yet
-     - Not run; listed in signoff/pending (fault_mirror_input_m2, model).
+     - m = 2 on every segment of the input stack, a patch applied to a copy, caught by the own row branch_gain (each branch over the SUM current within 2% of 1) on the model bench.
+     - The fault through the own row branch_gain at every corner; top at tt on the same patched copy
+     - Caught. CI 439df32: branch_gain 49.8% to 49.9% at tt, slow and fast (gains near 0.501), every figure printed. On the patched copy at tt (``signoff sim ... top``, 2026-12-21): main_tt 4.086 uA, missed; code_errors 0 and state_error_lsb 0.097, because main and main_states judge each branch against branch A's own full scale, so a gain fault that halves both branches passes them.
    * - 17
      - A model of unit current times code has no DNL or INL, and a swap of two bit weights passes.
-     - Belongs to the model and the logic: seven bit currents in the model, and the sequencer's bench around it.
-     - The model and logic benches, not built yet
-     - Not run; listed in signoff/pending (model, logic_bench).
+     - The model carries the seven bit currents of the array's block run, and the sequencer's self-checking bench runs in ngspice around the compiled model, so the model's decoding is checked too.
+     - The model bench's errors at codes 63 and 64; the logic bench around the compiled model; the skipped-code fault through logic_bench
+     - CI 439df32: the model's error against the transistors is at most 0.034 LSB at code 63 and 64 at tt and 0.078 LSB at fast, so the array's bit weights reach the model; the logic bench makes 2537 checks with no failure, and the sequencer that skips code 127 fails 274 of them.
    * - 18
      - CI time with the extracted array would pass 30 minutes.
      - The linearity sweep and the trim search restart from a saved power-up state at reltol 1e-3 and trtol 56 (design failures, 6.2 and 6.3); the window is 5.2 us against the worst measured code step at slow; ``make linearity-full`` holds every code 10 us.
      - The CI wall time; the codestep bench at slow
-     - CI: 1417 s on 8 cores; code step 4.95 us at slow (extracted array). Each bench's CPU time is in the README.
+     - CI 439df32: 1384 s on 8 cores with the model, logic and flow benches and their faults (design failures, 6.5); code step 4.953 us at slow (extracted array). Each bench's run time is in the README.
    * - 19
      - Start-up at slow and code 127 overshoots to 2.4 times its final value and seems to ring.
      - Cause found and recorded as harmless (design notes, 3.6): the reference starts near the end of the ramp, the array charges SUM and the bit lines to near VDD, and the mirror draws that charge back once. The bench prints the peak over the final current and settles on staying within 10%.

@@ -7,7 +7,7 @@
 Design failures
 ################
 
-Each failure below was met in simulation of the schematic. It gives the case
+Each failure below was met in simulation or in a tool run. It gives the case
 that failed, its cause and the fix that went into the design.
 
 1. Reference
@@ -75,6 +75,12 @@ that failed, its cause and the fix that went into the design.
    ngspice lowers the case of ``sim_args`` paths, and a path with capitals
    was not found, after which ngspice hung. Fix: the build path of the
    sequencer is kept in lower case.
+
+2.5 Co-simulation that never starts
+   With a damaged sequencer build in the run folder, the logic bench's
+   ngspice waited on d_cosim and never returned. Fix: the logic bench runs
+   ngspice under a time-out of 300 s (a normal run takes seconds), and a
+   run that times out prints no figure and fails.
 
 3. Output mirror and its bias
 =============================
@@ -250,6 +256,23 @@ that failed, its cause and the fix that went into the design.
    linearity bench steps its codes in 10 ns; the other benches, with a
    handful of steps each, keep 20 ns.
 
+4.8 Variable in a data file name
+   A ``wrdata startup_$code.txt`` line added to the startup bench for the
+   power-up curve stopped the bench, because ngspice reads ``$code.txt`` as
+   the name of a variable. Fix: the name is written ``startup_{$code}.txt``.
+
+4.9 Noise analysis under KLU
+   ``.noise`` stops with "not (yet) supported with 'option KLU'", and a
+   sensing source with no AC value aborts the analysis. Fix: the noise
+   record sets ``option sparse`` and gives the receiver's source an AC
+   magnitude of 1.
+
+4.10 Dead-circuit guard at the rated tester clock
+   At 10 MHz the walk reads under 2 uA at code 127, so the top bench's
+   measurement refused the run as a dead circuit and printed no figure. Fix:
+   the 10 MHz record judges each state against the full scale read 5 us
+   after the last edge, once the output has settled, and prints its errors.
+
 5. Unit array
 =============
 
@@ -329,3 +352,34 @@ that failed, its cause and the fix that went into the design.
    read every code one window late, so each reading belonged to the next
    code; the linearity bench now checks that full scale read in the first
    window of the restart lies within 0.1 LSB of the power-up's.
+
+6.4 Model bench at the sign-off time-step settings
+   The first model bench ran the whole circuit in one transient at reltol
+   1e-4 and took 89 to 107 s of CPU a corner, and it runs six times in CI
+   with the mirror fault. Fix: it restarts from the saved power-up state at
+   reltol 1e-3 and trtol 56, as the linearity bench does, and checks that
+   the restart lies within 0.1 LSB of the power-up. It now takes 54 to 62 s,
+   and the full scale moved by under 0.01 LSB.
+
+6.5 CI time with the model, logic and flow
+   With the model, logic and flow benches and their two faults added, the
+   two configurations run side by side took 1645 s on 8 cores, against
+   1417 s one after the other before (CI runs of 2026-12-21). The whole
+   circuit's runs start in the order of the rows, so the three code-step
+   runs, the longest, started last and ran alone for the last 170 s, and
+   the faults then ran for 126 s on two or three cores. KLU in place of the
+   sparse solver saved 15% with two runs on an idle machine but nothing
+   with eight at once (118 s against 118 s a linearity run at slow), and
+   was dropped. The array's configuration at nice 10 spread its runs over
+   the whole time instead of the idle end (1761 s). At nice 19, with the
+   code-step row first among the project's own rows, the array's runs
+   filled the idle end and the faults, and the whole circuit alone set the
+   time (1608 s, of which 11300 s of run time on 8 cores). Most of that
+   was step limits of 20 ns and 0.1 us where the harness already holds the
+   supply ramp at 0.1 us. Fix: the code-step and start-up benches step at
+   up to 0.1 us and the others at up to 1 us. At the worst corner of each
+   row the figures moved by at most 0.014 us (code_step 4.9498 to
+   4.9534 us at slow, startup 3.692 to 3.706 us at slow) and 0.0007% or
+   0.001 LSB elsewhere, and the runs took 30% to 64% less time.
+   The CI run of 439df32 then took 1384 s, with 9300 s of run time for
+   the whole circuit's benches.

@@ -42,11 +42,15 @@ The table gives every row of the specification and the project's own rows
 with the worst figure over the corners that the row names: tt (1.20 V,
 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C,
 passives bcs). Every figure comes from the CI run on a clean clone of
-2026-12-21 (`.ci/run`, 1417 s on 8 cores, SIGNOFF OPEN for argbiasdac and
-SIGNOFF PASS for dac_array). In every whole-circuit testbench the unit
-array is the netlist extracted from its layout (capacitance) and the other
-blocks are simulated from their schematics; the array row comes from
-`signoff run signoff/dac_array.toml`, on the extracted array alone.
+commit 439df32 on 2026-12-21 (`.ci/run`, 1384 s on 8 cores, SIGNOFF OPEN
+for argbiasdac and SIGNOFF PASS for dac_array). In every whole-circuit
+testbench the unit array is the netlist extracted from its layout
+(capacitance) and the other blocks are simulated from their schematics; the
+array row comes from `signoff run signoff/dac_array.toml`, on the extracted
+array alone. The model rows compare the Verilog-A model, fitted from block
+runs of the extracted array and the schematic output mirror, with the whole
+circuit; the logic rows run the sequencer's RTL around the compiled model,
+and the flow rows come from the kit's stock OpenROAD flow.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -58,46 +62,65 @@ blocks are simulated from their schematics; the array row comes from
 | DNL, stretch | at most 0.5 LSB | 0.533 LSB (stretch, missed) | slow sample 10 | extracted array |
 | Full-scale change, output 0.3 to 0.9 V | at most 2% | 0.64% | slow | extracted array |
 | Full-scale change, supply 1.08 to 1.32 V | at most 2% | 0.72% | slow | extracted array |
-| Settling after a 10 us supply ramp, codes 1 and 127 | at most 5 us | 3.69 us | slow | extracted array |
+| Settling after a 10 us supply ramp, codes 1 and 127 | at most 5 us | 3.71 us | slow | extracted array |
 | Supply current at code zero | at most 6 uA | 4.90 uA | tt | extracted array |
-| Pad against branch, full scale, -20 to 85 C | at most 2% | 0.0003% | fast, 85 C | extracted array |
+| Pad against branch, full scale, -20 to 85 C | at most 2% | 0.0002% | fast, 85 C | extracted array |
 | Phase margin of the mirror loop, codes 1 and 127 | at least 45 deg | 51.4 deg | tt | extracted array |
+| Model against the whole circuit, full scale | at most 2% | 0.036% | slow | model, extracted array |
 | Whole circuit, full scale at the pad | 6.03 to 6.67 uA | 6.296 uA | tt | extracted array |
 | Whole circuit, codes more than 1 LSB off | 0 | 0 | every corner | extracted array |
-| Model against the extracted array | at most 2% | not built | | |
-| Sequencer bench, reset test, flow | 0 failures, no slack | not built | | |
+| Sequencer bench around the model, failed checks | 0 | 0 of 2537 | once | RTL and model |
+| Sequencer reset test, unknown output bits | 0 | 0 of 54 | once | RTL (Icarus) |
+| Sequencer flow, route violations | 0 | 0 | once | stock flow |
+| Sequencer flow, setup slack, slow and fast | at least 0 ns | 58.90 ns | slow | stock flow, 5% derate |
+| Sequencer flow, hold slack, slow and fast | at least 0 ns | 0.126 ns | fast | stock flow, 5% derate |
 | Array: DNL of the seven bit currents (dac_array) | at most 0.7 LSB | 0.583 LSB | slow sample 10 | extracted array |
 | Steps from code 0 to 3 (own row low_codes) | at most 0.3 LSB | 0.172 LSB | fast | extracted array |
-| Code-step settling to 0.1 LSB (own row code_step) | at most 5 us | 4.95 us | slow | extracted array |
-| Worst state of the walk (own row main_states) | at most 0.5 LSB | 0.342 LSB | fast | extracted array |
+| Code-step settling to 0.1 LSB (own row code_step) | at most 5 us | 4.953 us | slow | extracted array |
+| Worst state of the walk (own row main_states) | at most 0.5 LSB | 0.343 LSB | fast | extracted array |
 | Swing at fast and 1.08 V (own row swing_fast_low_supply) | at most 2% | 1.13% | fast | extracted array |
+| Branch gain against 1:1 (own row branch_gain) | at most 2% | 0.62% | fast | output mirror block run |
 
 INL misses by 0.005 LSB on one branch of one of the 60 runs (the rest lie
 within 0.97 LSB); the cause and three attempts are in `doc/failures.rst`,
 and the row is listed in `signoff/pending`. On two further mismatch draws
 (`make linearity-draws`, seeds 3 and 5, at slow and fast) all 80 runs
-finished, with DNL up to 0.37 LSB and INL up to 0.98 LSB. The crossing
-corners (`make crossings`) miss the phase margin and the code step at ss
-with bcs passives; see `doc/design_notes.rst`, section 7. DRC, LVS and
-extraction of the drawn array pass, and every planted fault is caught.
+finished, with DNL up to 0.37 LSB and INL up to 0.98 LSB (run before this
+landing's step limits). The crossing corners (`make crossings`) miss the
+phase margin and the code step at ss with bcs passives; see
+`doc/design_notes.rst`, section 7. The whole circuit's walk at the rated
+10 MHz tester clock is a listed miss (`make records-top-10mhz`). DRC, LVS
+and extraction of the drawn array pass, and every planted fault is caught:
+the start-up fault through ref_startup, the mirror fault through
+branch_gain (49.8% to 49.9% at the three corners), the sequencer that
+skips code 127 through logic_bench (274 failed checks) and the layout
+fault through LVS. The datasheet, `doc/datasheet.rst`, carries the records
+made outside CI and the typical curves.
 
-The CPU time of each testbench in that CI run, one thread a run, taken as
-each run's time from its log:
+The run time of each testbench in that CI run, with eight runs at once and
+one thread a run, taken from the times of each run's files:
 
-| Testbench | Runs | CPU time | Per run |
+| Testbench | Runs | Run time | Per run |
 |---|---|---|---|
-| linearity | 63 | 99.9 min | 95 s (110 s at most) |
-| codestep | 3 | 9.9 min | 197 s |
-| top | 3 | 8.9 min | 177 s |
-| testmode | 9 | 8.9 min | 59 s |
-| startup | 3 | 6.0 min | 120 s |
-| supply | 3 | 3.1 min | 62 s |
-| ref | 3 | 3.1 min | 61 s |
-| stability | 3 | 3.0 min | 60 s |
-| swing | 2 | 2.0 min | 59 s |
-| ref_startup | 3 | 1.7 min | 33 s |
-| iq | 1 | 0.8 min | 47 s |
-| array (dac_array) | 60 | 17.1 min | 17 s |
+| linearity | 63 | 110.8 min | 106 s (135 s at most) |
+| testmode | 9 | 9.2 min | 62 s |
+| top | 3 | 8.6 min | 171 s |
+| codestep | 3 | 6.8 min | 135 s |
+| ref | 3 | 3.0 min | 60 s |
+| stability | 3 | 2.9 min | 58 s |
+| model | 3 | 2.8 min | 55 s |
+| ref_startup | 3 | 2.5 min | 51 s |
+| flow | 1 | 2.5 min | 151 s (two threads) |
+| startup | 3 | 2.5 min | 50 s |
+| supply | 3 | 2.0 min | 40 s |
+| swing | 2 | 1.1 min | 34 s |
+| iq | 1 | 0.6 min | 36 s |
+| logic | 1 | 0.1 min | 6 s |
+
+The array's configuration runs beside the whole circuit's at the lowest
+priority (`.ci/run`), so its 60 array runs take the cores that the whole
+circuit leaves idle and their times say little; alone they took 17 s each
+(CI run of 2026-12-21 before this landing).
 
 The open items, each with its reason, are in `signoff/pending`. The design's
 inversion coefficients and trades are in `doc/design_notes.rst`, the review
@@ -127,7 +150,10 @@ clone. Other targets:
 | Target | What it makes |
 |---|---|
 | `make layout` | the drawn unit array, `build/layout/dac_array.gds`, from `layout/dac_array.py` |
-| `make plots` | `doc/dac_array_layout.png` from that GDS |
+| `make model` | the Verilog-A model compiled by OpenVAF, `build/model/argbiasdac_model.osdi` |
+| `make flow` | the test sequencer through the kit's stock OpenROAD flow, under `build/flow` |
+| `make records` | the records outside CI (model at every corner and temperature, reference drift, test mode with the other pin open, the 10 MHz walk, noise, compliance, curves' runs) under `build/records` |
+| `make plots` | `doc/dac_array_layout.png` from that GDS; with `RUN=build/records` also the datasheet's curves |
 | `make crossings` | every block's shortest bench at the crossing corners of `crossings/crossings.toml`, with the table in `build/crossings/table.md` |
 | `make linearity-full` | the linearity sweep with every code held 10 us, at every corner and sample |
 | `make linearity-draws` | the linearity sweep on two mismatch draws that CI does not use (`DRAW_SEEDS`), at slow and fast |
@@ -141,7 +167,10 @@ list. signoff runs the kit's KLayout DRC, and Magic and netgen for the
 array's extraction and LVS. The builds use xschem, ngspice 45 with the kit's
 OSDI models, Icarus Verilog for ngspice's d_cosim, KLayout's Python module
 (`$PYTHON_EXE`) for the layout and its picture, tclsh with tcltest and GNU
-make, with the IHP SG13G2 kit under `$PDK_ROOT`.
+make, with the IHP SG13G2 kit under `$PDK_ROOT`. OpenVAF compiles the
+Verilog-A model, and the stock OpenROAD-flow-scripts in `$FLOW_HOME` (with
+OpenROAD and Yosys) place and route the sequencer. The datasheet's curves
+need gnuplot (Debian's gnuplot-nox), which CI does not use.
 
 ## Contents
 
@@ -153,9 +182,12 @@ The sources are laid out as follows.
 | `layout/` | the unit array's layout script and its plot script |
 | `spice/` | the hand-written top level and its estimated wire loads |
 | `rtl/` | the test sequencer |
-| `bench/` | ngspice testbenches and their shared harness |
+| `model/` | the Verilog-A model of the whole circuit |
+| `flow/` | the sequencer's OpenROAD flow settings, constraints and script |
+| `bench/` | ngspice testbenches, their shared harness, the model and logic benches |
+| `records/` | the configuration and testbenches of the records outside CI |
 | `meas/` | measurement scripts that benches run after ngspice |
 | `tests/` | tests of those scripts, their cases and the planted faults |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, outside CI |
-| `doc/` | design notes, design review and design failures |
+| `doc/` | datasheet, its curves and their gnuplot script, design notes, design review and design failures |
