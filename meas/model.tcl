@@ -25,12 +25,7 @@ proc model::flatten {path root {depth 0}} {
     if {$depth > 8} {
         error "$path: includes nest deeper than 8"
     }
-    if {![file readable $path]} {
-        error "no deck at $path"
-    }
-    set stream [open $path r]
-    set text [string map [list {$ROOT} $root] [read $stream]]
-    close $stream
+    set text [string map [list {$ROOT} $root] [table::text $path deck]]
 
     set lines {}
     foreach line [split $text "\n"] {
@@ -92,12 +87,7 @@ proc model::log_faults {text} {
 }
 
 proc model::check_log {path} {
-    if {![file readable $path]} {
-        error "no log at $path"
-    }
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
+    set text [table::text $path log]
     set faults [model::log_faults $text]
     if {[llength $faults]} {
         error "$path: [lindex $faults 0]"

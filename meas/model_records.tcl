@@ -34,12 +34,7 @@ proc records::point {run} {
 
 # Figures printed by the bench, as a dict
 proc records::figures {path} {
-    if {![file readable $path]} {
-        error "no figures at $path"
-    }
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
+    set text [table::text $path figures]
     set figures [dict create]
     foreach line [split $text "\n"] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
@@ -59,12 +54,7 @@ proc records::figures {path} {
 
 # Supply of the run's corner, from its header
 proc records::supply {header} {
-    if {![file readable $header]} {
-        error "no header at $header"
-    }
-    set stream [open $header r]
-    set text [read $stream]
-    close $stream
+    set text [table::text $header header]
     if {![regexp -line {^\.param vdd\s*=\s*(\S+)\s*$} $text -> vdd] || ![string is double -strict $vdd]} {
         error "$header sets no supply"
     }

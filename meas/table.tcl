@@ -4,6 +4,17 @@
 
 namespace eval table {}
 
+# Whole text of a file; what names the file in the error
+proc table::text {path what} {
+    if {![file readable $path]} {
+        error "no $what at $path"
+    }
+    set stream [open $path r]
+    set text [::read $stream]
+    close $stream
+    return $text
+}
+
 # Rows of numbers under a header line. Every fault in the file is an error,
 # because a short or garbled table must never yield a figure.
 proc table::read {path header} {
