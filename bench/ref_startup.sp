@@ -20,7 +20,7 @@ set num_threads=1
 alter @vsupply[dc] = 0
 alter @vsupply[pwl] = [ 0 0 1m 1.32 1.1m 1.32 ]
 save VDD vmeter_dac#branch
-tran 0.5u 1.1m
+tran 2u 1.1m
 
 let current = i(vmeter_dac) / 2
 meas tran final_current avg current from=1.09m to=1.1m

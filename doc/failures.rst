@@ -382,4 +382,10 @@ that failed, its cause and the fix that went into the design.
    4.9534 us at slow, startup 3.692 to 3.706 us at slow) and 0.0007% or
    0.001 LSB elsewhere, and the runs took 30% to 64% less time.
    The CI run of 439df32 then took 1384 s, with 9300 s of run time for
-   the whole circuit's benches.
+   the whole circuit's benches. The next CI run, of b2bf8c0, gave the same
+   figures in 1569 s, with 10700 s of run time for the same runs, so the
+   machine's speed alone moves the CI time by about 14%. The reference
+   start-up bench, whose three runs also decide the length of the faults'
+   part, then went from steps of 0.5 us to 2 us over its 1 ms ramp: von
+   moved by under 0.1 mV at every corner, the start-up fault still reads
+   1.3116 V at slow, and a run takes 20 to 25 s instead of 33 s.
