@@ -21,6 +21,22 @@ proc top::walk {} {
     return $states
 }
 
+# One reading for each state of the walk and one after the last edge, each
+# numbered in turn
+proc top::check_order {rows} {
+    set count [expr {[llength [top::walk]] + 1}]
+    if {[llength $rows] != $count} {
+        error "[llength $rows] readings, not $count"
+    }
+    set position 0
+    foreach row $rows {
+        if {[lindex $row 0] != $position} {
+            error "reading [lindex $row 0] is out of order, state $position was expected"
+        }
+        incr position
+    }
+}
+
 # Readings come as rows of state, pad current and done level (0 to 1), one
 # for each state and one more after the last edge, where done must be set and
 # the last state must hold. Both branches are judged against branch A's full
@@ -28,20 +44,14 @@ proc top::walk {} {
 # error of any state is returned in LSB as well.
 proc top::judge {rows} {
     variable full_scale_range
+    top::check_order $rows
     set states [top::walk]
-    set count [expr {[llength $states] + 1}]
-    if {[llength $rows] != $count} {
-        error "[llength $rows] readings, not $count"
-    }
 
     set current [dict create]
     set done_faults 0
     set position 0
     foreach row $rows {
-        lassign $row index reading done
-        if {$index != $position} {
-            error "reading $index is out of order, state $position was expected"
-        }
+        lassign $row -> reading done
         if {$position < [llength $states]} {
             dict set current [lindex $states $position] $reading
             set held $reading

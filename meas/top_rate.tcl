@@ -4,9 +4,7 @@
 
 source [file join [file dirname [info script]] top.tcl]
 
-namespace eval top_rate {
-    variable full_scale_range {2e-6 12e-6}
-}
+namespace eval top_rate {}
 
 # Readings come as rows of state, pad current and done level (0 to 1), one
 # for each state of the walk and one more well after the last edge, where
@@ -14,23 +12,11 @@ namespace eval top_rate {
 # state may have settled, so every state is judged against code x settled
 # full scale / 127, and the settled reading is the dead-circuit guard.
 proc top_rate::judge {rows} {
-    variable full_scale_range
+    top::check_order $rows
     set states [top::walk]
-    set count [expr {[llength $states] + 1}]
-    if {[llength $rows] != $count} {
-        error "[llength $rows] readings, not $count"
-    }
-
-    set position 0
-    foreach row $rows {
-        if {[lindex $row 0] != $position} {
-            error "reading [lindex $row 0] is out of order, state $position was expected"
-        }
-        incr position
-    }
 
     lassign [lindex $rows end] -> settled done
-    lassign $full_scale_range lowest highest
+    lassign $top::full_scale_range lowest highest
     if {$settled < $lowest || $settled > $highest} {
         error [format "settled full scale %.3g A lies outside %.3g to %.3g A" \
             $settled $lowest $highest]
