@@ -37,8 +37,10 @@ rtrim3 trim3_drive TRIM3 10k
 vdump DUMP 0 0
 vloada loada 0 0.6
 vloadb loadb 0 0.6
+vloadc loadc 0 0.6
 rloada loada IOUTA 1k
 rloadb loadb IOUTB 1k
+rloadc loadc IOUTC 1k
 
 * tester behind the bond pad
 xpad PAD bondpad

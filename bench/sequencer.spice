@@ -53,7 +53,8 @@ xbuffer3 CODE3 logic3 VDD 0 sg13g2_buf_2
 xbuffer4 CODE4 logic4 VDD 0 sg13g2_buf_2
 xbuffer5 CODE5 logic5 VDD 0 sg13g2_buf_2
 xbuffer6 CODE6 logic6 VDD 0 sg13g2_buf_2
-xbuffer_sel  SEL  logic_sel  VDD 0 sg13g2_buf_2
+xbuffer_sel  SEL0 logic_sel  VDD 0 sg13g2_buf_2
+xbuffer_sel1 SEL1 0          VDD 0 sg13g2_buf_2
 xbuffer_done DONE logic_done VDD 0 sg13g2_buf_2
 cdone DONE 0 20f
 

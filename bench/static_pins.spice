@@ -2,7 +2,8 @@
 * static_pins.spice  --  code, test and select pins held by the bench
 * =============================================================================
 * Each pin is a gate on VDD behind 10 kohm. A select voltage carries the code
-* (0 to 127) or the level (0 or 1); a deck steps it with a PWL. Between two
+* (0 to 127), the branch select (0 to 3, SEL1 SEL0) or the level (0 or 1); a
+* deck steps it with a PWL. Between two
 * codes each pin moves linearly from one level to the other, so a code step
 * of the select voltage gives every changing pin the same edge.
 
@@ -30,6 +31,8 @@ rcode5 code5_drive CODE5 10k
 rcode6 code6_drive CODE6 10k
 
 btest test_drive 0 v = v(VDD) * v(test_select)
-bsel  sel_drive  0 v = v(VDD) * v(sel_select)
+bsel0 sel0_drive 0 v = v(VDD) * smooth_bit(v(sel_select), 1)
+bsel1 sel1_drive 0 v = v(VDD) * smooth_bit(v(sel_select), 2)
 rtest test_drive TEST 10k
-rsel  sel_drive  SEL  10k
+rsel0 sel0_drive SEL0 10k
+rsel1 sel1_drive SEL1 10k

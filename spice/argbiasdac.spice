@@ -12,7 +12,7 @@
 * reference currents or break the mirror's loop. argbiasdac joins them.
 
 .subckt argbiasdac_core VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3
-+ CODE4 CODE5 CODE6 TEST SEL IOUTA IOUTB PAD DUMP
++ CODE4 CODE5 CODE6 TEST SEL0 SEL1 IOUTA IOUTB IOUTC PAD DUMP
 + IREF_CB IREF_CB_LOAD IREF_DAC VBP VSUM VSUM_OTA
 
 * reference and bias
@@ -25,12 +25,12 @@ xdac_switch   VDD VSS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 +             BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 SUM DUMP dac_switch
 
 * output branches and test routing
-xoutput_mirror VDD VSS SUM VBNC VSUM_OTA IBOTA BRA BRB output_mirror
-xtest_mux      VDD VSS TEST SEL BRA BRB IOUTA IOUTB PAD test_mux
+xoutput_mirror VDD VSS SUM VBNC VSUM_OTA IBOTA BRA BRB BRC output_mirror
+xtest_mux      VDD VSS TEST SEL0 SEL1 BRA BRB BRC IOUTA IOUTB IOUTC PAD test_mux
 
 * estimated wiring of the undrawn blocks
 xwires VSS IREF_CB_LOAD VBP VBPC VBNC VSUM IBOTA BIT0 BIT1 BIT2 BIT3 BIT4 BIT5
-+      BIT6 SUM BRA BRB argbiasdac_wires
++      BIT6 SUM BRA BRB BRC argbiasdac_wires
 
 .ends argbiasdac_core
 
@@ -39,10 +39,11 @@ xwires VSS IREF_CB_LOAD VBP VBPC VBNC VSUM IBOTA BIT0 BIT1 BIT2 BIT3 BIT4 BIT5
 * -----------------------------------------------------------------------------
 
 .subckt argbiasdac VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3
-+ CODE4 CODE5 CODE6 TEST SEL IOUTA IOUTB PAD DUMP
++ CODE4 CODE5 CODE6 TEST SEL0 SEL1 IOUTA IOUTB IOUTC PAD DUMP
 
 xcore VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
-+     TEST SEL IOUTA IOUTB PAD DUMP IREF_CB IREF_CB IREF_DAC IREF_DAC VSUM VSUM
++     TEST SEL0 SEL1 IOUTA IOUTB IOUTC PAD DUMP IREF_CB IREF_CB IREF_DAC IREF_DAC
++     VSUM VSUM
 +     argbiasdac_core
 
 .ends argbiasdac

@@ -7,7 +7,7 @@
 * here. The bit lines keep theirs, from the array's pins to the switches.
 
 .subckt argbiasdac_wires VSS IREF_CB VBP VBPC VBNC VSUM IBOTA BIT0 BIT1 BIT2
-+ BIT3 BIT4 BIT5 BIT6 SUM BRA BRB
++ BIT3 BIT4 BIT5 BIT6 SUM BRA BRB BRC
 
 * bias routes between the reference, cascode_bias and the mirror
 cwire_iref_cb IREF_CB VSS 15f
@@ -28,5 +28,6 @@ cwire_bit6    BIT6    VSS 12f
 cwire_sum     SUM     VSS 25f
 cwire_bra     BRA     VSS 20f
 cwire_brb     BRB     VSS 20f
+cwire_brc     BRC     VSS 20f
 
 .ends argbiasdac_wires

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {==========================================================
-output_mirror.sch  --  regulated input, two cascoded 1:1 branches
+output_mirror.sch  --  regulated input, three cascoded 1:1 branches
 ==========================================================} -40 -260 0 0 0.35 0.35 {}
 C {iopin.sym} -400 -160 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -140 0 0 {name=p2 lab=VSS}
@@ -15,6 +15,7 @@ C {ipin.sym} -400 -80 0 0 {name=p5 lab=VSUM}
 C {iopin.sym} -400 -60 0 0 {name=p6 lab=IBOTA}
 C {iopin.sym} -400 -40 0 0 {name=p7 lab=BRA}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=BRB}
+C {iopin.sym} -400 0 0 0 {name=p9 lab=BRC}
 T {Mirror: input and branches A, B
 -----------------------------------} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=54u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -161,6 +162,54 @@ C {lab_pin.sym} 880 600 0 0 {name=l94 lab=ng}
 C {lab_pin.sym} 920 630 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 920 600 0 1 {name=l96 lab=VSS}
 T {segment 7 of 7} 940 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 0 0 0 {name=M57 l=0.5u w=54u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 -30 0 1 {name=l1065 lab=BRC}
+C {lab_pin.sym} 1330 0 0 0 {name=l1066 lab=VBNC}
+C {lab_pin.sym} 1370 30 0 1 {name=l1067 lab=nc}
+C {lab_pin.sym} 1370 0 0 1 {name=l1068 lab=VSS}
+T {branch C cascode, IC 0.1 at 8.7 uA} 1390 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 120 0 0 {name=M58 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 90 0 1 {name=l1069 lab=nc}
+C {lab_pin.sym} 1330 120 0 0 {name=l1070 lab=ng}
+C {lab_pin.sym} 1370 150 0 1 {name=l1071 lab=ncs1}
+C {lab_pin.sym} 1370 120 0 1 {name=l1072 lab=VSS}
+T {branch C source, WL 31 um2 for INL} 1390 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 200 0 0 {name=M59 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 170 0 1 {name=l1073 lab=ncs1}
+C {lab_pin.sym} 1330 200 0 0 {name=l1074 lab=ng}
+C {lab_pin.sym} 1370 230 0 1 {name=l1075 lab=ncs2}
+C {lab_pin.sym} 1370 200 0 1 {name=l1076 lab=VSS}
+T {segment 2 of 7} 1390 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 280 0 0 {name=M60 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 250 0 1 {name=l1077 lab=ncs2}
+C {lab_pin.sym} 1330 280 0 0 {name=l1078 lab=ng}
+C {lab_pin.sym} 1370 310 0 1 {name=l1079 lab=ncs3}
+C {lab_pin.sym} 1370 280 0 1 {name=l1080 lab=VSS}
+T {segment 3 of 7} 1390 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 360 0 0 {name=M61 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 330 0 1 {name=l1081 lab=ncs3}
+C {lab_pin.sym} 1330 360 0 0 {name=l1082 lab=ng}
+C {lab_pin.sym} 1370 390 0 1 {name=l1083 lab=ncs4}
+C {lab_pin.sym} 1370 360 0 1 {name=l1084 lab=VSS}
+T {segment 4 of 7} 1390 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 440 0 0 {name=M62 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 410 0 1 {name=l1085 lab=ncs4}
+C {lab_pin.sym} 1330 440 0 0 {name=l1086 lab=ng}
+C {lab_pin.sym} 1370 470 0 1 {name=l1087 lab=ncs5}
+C {lab_pin.sym} 1370 440 0 1 {name=l1088 lab=VSS}
+T {segment 5 of 7} 1390 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 520 0 0 {name=M63 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 490 0 1 {name=l1089 lab=ncs5}
+C {lab_pin.sym} 1330 520 0 0 {name=l1090 lab=ng}
+C {lab_pin.sym} 1370 550 0 1 {name=l1091 lab=ncs6}
+C {lab_pin.sym} 1370 520 0 1 {name=l1092 lab=VSS}
+T {segment 6 of 7} 1390 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 600 0 0 {name=M64 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 570 0 1 {name=l1093 lab=ncs6}
+C {lab_pin.sym} 1330 600 0 0 {name=l1094 lab=ng}
+C {lab_pin.sym} 1370 630 0 1 {name=l1095 lab=VSS}
+C {lab_pin.sym} 1370 600 0 1 {name=l1096 lab=VSS}
+T {segment 7 of 7} 1390 590 0 0 0.2 0.2 {}
 T {OTA: split tails, rhigh degeneration
 ----------------------------------------} 1400 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M25 l=1u w=0.5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
