@@ -35,9 +35,9 @@ rcode_in code_in 0      1k
 asample [tclk trst_n TEST walk code_in code_in code_in code_in code_in code_in code_in]
 +       [d_tclk d_trst_n d_test d_walk d_cin6 d_cin5 d_cin4 d_cin3 d_cin2 d_cin1 d_cin0] tester_in
 aseq    [d_tclk d_trst_n d_test d_walk d_cin6 d_cin5 d_cin4 d_cin3 d_cin2 d_cin1 d_cin0]
-+       [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_sel d_done] sequencer
-adrive  [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_sel d_done]
-+       [logic6 logic5 logic4 logic3 logic2 logic1 logic0 logic_sel logic_done] logic_out
++       [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_sel1 d_sel0 d_done] sequencer
+adrive  [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_sel1 d_sel0 d_done]
++       [logic6 logic5 logic4 logic3 logic2 logic1 logic0 logic_sel1 logic_sel0 logic_done] logic_out
 
 * One threshold only: a level between two reaches Icarus as x, and 0, x, 1
 * counts as two rising edges of tclk.
@@ -53,8 +53,8 @@ xbuffer3 CODE3 logic3 VDD 0 sg13g2_buf_2
 xbuffer4 CODE4 logic4 VDD 0 sg13g2_buf_2
 xbuffer5 CODE5 logic5 VDD 0 sg13g2_buf_2
 xbuffer6 CODE6 logic6 VDD 0 sg13g2_buf_2
-xbuffer_sel  SEL0 logic_sel  VDD 0 sg13g2_buf_2
-xbuffer_sel1 SEL1 0          VDD 0 sg13g2_buf_2
+xbuffer_sel0 SEL0 logic_sel0 VDD 0 sg13g2_buf_2
+xbuffer_sel1 SEL1 logic_sel1 VDD 0 sg13g2_buf_2
 xbuffer_done DONE logic_done VDD 0 sg13g2_buf_2
 cdone DONE 0 20f
 

@@ -11,7 +11,7 @@ module test_sequencer (
     input  logic       walk,
     input  logic [6:0] code_in,
     output logic [6:0] code,
-    output logic       sel,
+    output logic [1:0] sel,
     output logic       done
 );
 
@@ -40,7 +40,10 @@ module test_sequencer (
     // The stepper is cleared by the clock while test is low, so test must stay
     // low across a rising edge of tclk before it rises for a fresh sweep.
 
-    logic       branch;
+    localparam logic [1:0] BRANCH_A = 2'd0;
+    localparam logic [1:0] BRANCH_C = 2'd2;
+
+    logic [1:0] branch;
     logic [6:0] step;
     logic       finished;
     logic [6:0] last_step;
@@ -49,18 +52,18 @@ module test_sequencer (
 
     always_ff @(posedge tclk or negedge reset_n)
         if (!reset_n) begin
-            branch   <= 1'b0;
+            branch   <= BRANCH_A;
             step     <= 7'd0;
             finished <= 1'b0;
         end else if (!test) begin
-            branch   <= 1'b0;
+            branch   <= BRANCH_A;
             step     <= 7'd0;
             finished <= 1'b0;
         end else if (!finished) begin
             if (step < last_step)
                 step <= step + 7'd1;
-            else if (!branch) begin
-                branch <= 1'b1;
+            else if (branch != BRANCH_C) begin
+                branch <= branch + 2'd1;
                 step   <= 7'd0;
             end else
                 finished <= 1'b1;
@@ -87,7 +90,7 @@ module test_sequencer (
     // -------------------------------------------------------------------------
 
     assign code = !test ? code_in : walk ? walk_code : step;
-    assign sel  = test & branch;
+    assign sel  = test ? branch : BRANCH_A;
     assign done = test & finished;
 
 endmodule
