@@ -5,15 +5,17 @@
 source [file join [file dirname [info script]] table.tcl]
 
 namespace eval top {
+    variable branches   {A B C}
     variable walk_codes {0 1 2 4 8 16 32 64 127}
     variable full_scale_range {2e-6 12e-6}
 }
 
-# Branch and code of each state of a walk, branch A first
+# Branch and code of each state of a walk, A, then B, then C
 proc top::walk {} {
+    variable branches
     variable walk_codes
     set states {}
-    foreach branch {A B} {
+    foreach branch $branches {
         foreach code $walk_codes {
             lappend states [list $branch $code]
         }
@@ -39,10 +41,11 @@ proc top::check_order {rows} {
 
 # Readings come as rows of state, pad current and done level (0 to 1), one
 # for each state and one more after the last edge, where done must be set and
-# the last state must hold. Both branches are judged against branch A's full
+# the last state must hold. Every branch is judged against branch A's full
 # scale, so a branch with the wrong gain shows up as code errors. The worst
 # error of any state is returned in LSB as well.
 proc top::judge {rows} {
+    variable branches
     variable full_scale_range
     top::check_order $rows
     set states [top::walk]
@@ -65,7 +68,7 @@ proc top::judge {rows} {
     }
 
     lassign $full_scale_range lowest highest
-    foreach branch {A B} {
+    foreach branch $branches {
         set full [dict get $current [list $branch 127]]
         if {$full < $lowest || $full > $highest} {
             error [format "branch %s full scale %.3g A lies outside %.3g to %.3g A" \

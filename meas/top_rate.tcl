@@ -8,7 +8,7 @@ namespace eval top_rate {}
 
 # Readings come as rows of state, pad current and done level (0 to 1), one
 # for each state of the walk and one more well after the last edge, where
-# done must be set and branch B's full scale has settled. At a fast clock no
+# done must be set and branch C's full scale has settled. At a fast clock no
 # state may have settled, so every state is judged against code x settled
 # full scale / 127, and the settled reading is the dead-circuit guard.
 proc top_rate::judge {rows} {

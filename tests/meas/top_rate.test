@@ -53,10 +53,10 @@ test low_state {a state 0.9 LSB low is no code error, and reads 0.9} -body {
 
 test settled_scale {states are judged against the settled reading, not A's full scale} -body {
     set rows [readings {} 40e-9]
-    lset rows 18 1 [expr {127 * 50e-9}]
+    lset rows 27 1 [expr {127 * 50e-9}]
     set result [top_rate::judge $rows]
     list [dict get $result code_errors] [near [dict get $result worst_error] [expr {127 * 0.2}]]
-} -result {10 1}
+} -result {15 1}
 
 # Worst of two, in both orders
 test worst_first {the larger error wins when it comes first} -body {
@@ -85,7 +85,7 @@ test dead {a settled full scale under 2 uA is no pass} -body {
 
 test short {a walk with a missing reading fails} -body {
     top_rate::judge [lrange [readings] 0 end-1]
-} -returnCodes error -match glob -result {*18 readings*}
+} -returnCodes error -match glob -result {*27 readings, not 28*}
 
 test swapped {readings out of order fail} -body {
     set rows [readings]
