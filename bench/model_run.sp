@@ -18,13 +18,15 @@ rtrim3 TRIM3 0 10k
 vdump DUMP 0 0
 vloada loada 0 0.6
 vloadb loadb 0 0.6
+vloadc loadc 0 0.6
 rloada loada IOUTA 1k
 rloadb loadb IOUTB 1k
+rloadc loadc IOUTC 1k
 rtester PAD tester 1k
 vtester tester 0 0.6
 
 ndut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
-+ TEST SEL IOUTA IOUTB PAD DUMP dac_fit
++ TEST SEL0 SEL1 IOUTA IOUTB IOUTC PAD DUMP dac_fit
 .model dac_fit argbiasdac_model
 
 .control
