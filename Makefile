@@ -251,7 +251,7 @@ curves: doc/plots.gp
 # Model records, outside CI
 # -----------------------------------------------------------------------------
 # The model bench runs at every process corner and temperature, and the model
-# with each run's own parameters then gives every code on both branches. A
+# with each run's own parameters then gives every code on every branch. A
 # run that fails still leaves the others, so its exit status is ignored here
 # and meas/model_records.tcl lists it in the summary and fails.
 

@@ -63,8 +63,7 @@ write_file blocks.sp [model::deck [file join $root bench model_blocks.sp] $root 
 simulate blocks.sp blocks.log
 model::check_temperature blocks.log $temperature
 set bit_currents [model::bits [table::read bits.txt {bit current}]]
-set mirror [model::mirror [table::read mirror.txt \
-    {load voltage_a current_a voltage_b current_b current_sum}]]
+set mirror [model::mirror [table::read mirror.txt $model::mirror_columns]]
 
 # -----------------------------------------------------------------------------
 # Fitted model on the same loads

@@ -5,8 +5,8 @@
 * The reference runs at the trim code that the whole circuit chose. Every bit
 * is on, each bit line passes a zero-volt meter on its way to the switches,
 * and the summed current passes one more on its way into the output mirror,
-* so the array itself feeds SUM. The receivers hold both branches at 0.6 V
-* until 40 us, then at 0.3 V and at 0.9 V for 10 us each.
+* so the array itself feeds SUM. The receivers hold the three branches at
+* 0.6 V until 40 us, then at 0.3 V and at 0.9 V for 10 us each.
 
 .param trim_code = 8
 
@@ -47,20 +47,22 @@ vmeter6 ARRAY6 BIT6 0
 xdac_switch VDD 0 CODE CODE CODE CODE CODE CODE CODE
 +           BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 SWITCHED DUMP dac_switch
 vmeter_sum SWITCHED SUM 0
-xoutput_mirror VDD 0 SUM VBNC VSUM IBOTA BRA BRB output_mirror
+xoutput_mirror VDD 0 SUM VBNC VSUM IBOTA BRA BRB BRC output_mirror
 vdump DUMP 0 0
 
 * receivers
 vloada loada 0 pwl(0 0.6 40u 0.6 40.02u 0.3 50u 0.3 50.02u 0.9)
 vloadb loadb 0 pwl(0 0.6 40u 0.6 40.02u 0.3 50u 0.3 50.02u 0.9)
+vloadc loadc 0 pwl(0 0.6 40u 0.6 40.02u 0.3 50u 0.3 50.02u 0.9)
 rloada loada BRA 1k
 rloadb loadb BRB 1k
+rloadc loadc BRC 1k
 
 .control
 set num_threads=1
 save vmeter0#branch vmeter1#branch vmeter2#branch vmeter3#branch
 +    vmeter4#branch vmeter5#branch vmeter6#branch vmeter_sum#branch
-+    vloada#branch vloadb#branch BRA BRB
++    vloada#branch vloadb#branch vloadc#branch BRA BRB BRC
 tran 1u 60u
 
 * bits at 0.6 V
@@ -74,8 +76,9 @@ end
 * branches at each receiver level
 let current_a = -i(vloada)
 let current_b = -i(vloadb)
+let current_c = -i(vloadc)
 let current_sum = i(vmeter_sum)
-echo "load voltage_a current_a voltage_b current_b current_sum" > mirror.txt
+echo "load voltage_a current_a voltage_b current_b voltage_c current_c current_sum" > mirror.txt
 foreach level 0.6 0.3 0.9
   let read_at = 39.9e-6
   if $level = 0.3
@@ -88,8 +91,10 @@ foreach level 0.6 0.3 0.9
   meas tran reading_a find current_a at=$&read_at
   meas tran reading_vb find v(BRB) at=$&read_at
   meas tran reading_b find current_b at=$&read_at
+  meas tran reading_vc find v(BRC) at=$&read_at
+  meas tran reading_c find current_c at=$&read_at
   meas tran reading_sum find current_sum at=$&read_at
-  echo "$level $&reading_va $&reading_a $&reading_vb $&reading_b $&reading_sum" >> mirror.txt
+  echo "$level $&reading_va $&reading_a $&reading_vb $&reading_b $&reading_vc $&reading_c $&reading_sum" >> mirror.txt
 end
 .endc
 

@@ -1,9 +1,9 @@
-* argbiasdac Verilog-A model over every code, both branches
+* argbiasdac Verilog-A model over every code, branches A, B and C
 * =============================================================================
-* model_sweep.sp  --  model records: IOUTA and IOUTB at all 128 codes
+* model_sweep.sp  --  model records: IOUTA, IOUTB and IOUTC at all 128 codes
 * =============================================================================
 * The model holds no state, so the codes are one DC sweep of the code select
-* voltage, both branches on their receiver loads at 0.6 V. meas/model_records.tcl
+* voltage, every branch on its receiver load at 0.6 V. meas/model_records.tcl
 * writes the fitted card of dac_fit and sets vdd.
 
 .param vdd = 1.2
@@ -32,17 +32,19 @@ ndut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 .control
 pre_osdi $ROOT/build/model/argbiasdac_model.osdi
 set num_threads=1
-save vloada#branch vloadb#branch
+save vloada#branch vloadb#branch vloadc#branch
 dc vcode_select 0 127 1
 
 let current_a = -i(vloada)
 let current_b = -i(vloadb)
-echo "code current_a current_b" > codes.txt
+let current_c = -i(vloadc)
+echo "code current_a current_b current_c" > codes.txt
 let code = 0
 while code < 128
   let reading_a = current_a[code]
   let reading_b = current_b[code]
-  echo "$&code $&reading_a $&reading_b" >> codes.txt
+  let reading_c = current_c[code]
+  echo "$&code $&reading_a $&reading_b $&reading_c" >> codes.txt
   let code = code + 1
 end
 .endc

@@ -8,6 +8,8 @@ source [file join [file dirname [info script]] array.tcl]
 namespace eval model {
     variable codes {127 63 64 0}
     variable loads {0.6 0.3 0.9}
+    variable branches {a b c}
+    variable mirror_columns {load voltage_a current_a voltage_b current_b voltage_c current_c current_sum}
     variable least_full_scale 2e-6
     variable bits 7
     variable card_name dac_fit
@@ -202,16 +204,21 @@ proc model::bits {rows} {
 }
 
 # Gain of each branch at 0.6 V and the relative change per volt, from rows of
-# receiver level, branch A voltage and current, branch B voltage and current,
-# and SUM current. Each branch's ratio to SUM is taken as a straight line in
-# its own pin voltage, G (1 + g (V - 0.6)), through its 0.3 and 0.9 V
-# readings and anchored at its 0.6 V reading. g is the mean of both branches.
+# receiver level, the voltage and current of branches A, B and C in turn, and
+# SUM current. Each branch's ratio to SUM is taken as a straight line in its
+# own pin voltage, G (1 + g (V - 0.6)), through its 0.3 and 0.9 V readings
+# and anchored at its 0.6 V reading. g is the mean over the branches.
 proc model::mirror {rows} {
     variable loads
+    variable branches
     variable least_full_scale
+    set sum_column [expr {2 * [llength $branches]}]
     set readings [dict create]
     foreach row $rows {
         set load [lindex $row 0]
+        if {[llength $row] != $sum_column + 2} {
+            error "receiver level $load has [llength $row] values, not [expr {$sum_column + 2}]"
+        }
         set found [lsearch -real -exact $loads $load]
         if {$found < 0} {
             error "receiver level $load is not one of $loads"
@@ -228,8 +235,14 @@ proc model::mirror {rows} {
         }
     }
 
-    lassign [dict get $readings 0.6] voltage_a current_a voltage_b current_b sum
-    foreach {name current} [list SUM $sum "branch A" $current_a "branch B" $current_b] {
+    set reading [dict get $readings 0.6]
+    set currents [list SUM [lindex $reading $sum_column]]
+    set column 1
+    foreach branch $branches {
+        lappend currents "branch [string toupper $branch]" [lindex $reading $column]
+        incr column 2
+    }
+    foreach {name current} $currents {
         if {$current < $least_full_scale} {
             error [format "%s carries %.3g A at full scale, under %.3g A, so the block is dead" \
                 $name $current $least_full_scale]
@@ -238,12 +251,13 @@ proc model::mirror {rows} {
 
     set result [dict create]
     set slopes {}
-    foreach branch {a b} offset {0 2} {
+    set offset 0
+    foreach branch $branches {
         set points {}
         foreach load $loads {
             set reading [dict get $readings $load]
             set voltage [lindex $reading $offset]
-            set ratio [expr {[lindex $reading $offset+1] / [lindex $reading 4]}]
+            set ratio [expr {[lindex $reading $offset+1] / [lindex $reading $sum_column]}]
             lappend points $voltage $ratio
         }
         lassign $points voltage ratio low_voltage low_ratio high_voltage high_ratio
@@ -254,8 +268,9 @@ proc model::mirror {rows} {
         set gain [expr {$ratio - $slope * ($voltage - 0.6)}]
         dict set result gain_$branch $gain
         lappend slopes [expr {$slope / $gain}]
+        incr offset 2
     }
-    dict set result g_rel [expr {([lindex $slopes 0] + [lindex $slopes 1]) / 2.0}]
+    dict set result g_rel [expr {[tcl::mathop::+ {*}$slopes] / [llength $slopes]}]
     return $result
 }
 
@@ -275,7 +290,7 @@ proc model::card {bit_currents mirror} {
         lappend words [format "i%d=%.6e" $bit $current]
         incr bit
     }
-    foreach name {gain_a gain_b g_rel} {
+    foreach name {gain_a gain_b gain_c g_rel} {
         lappend words [format "%s=%.7f" $name [dict get $mirror $name]]
     }
     return [join $words " "]
@@ -300,9 +315,16 @@ proc model::with_card {lines card} {
     return $kept
 }
 
-# Larger branch gain error, in percent
-proc model::gain_error {gain_a gain_b} {
-    return [expr {100.0 * max(abs($gain_a - 1.0), abs($gain_b - 1.0))}]
+# Largest branch gain error, in percent
+proc model::gain_error {gains} {
+    if {![llength $gains]} {
+        error "no branch gain"
+    }
+    set worst 0.0
+    foreach gain $gains {
+        set worst [expr {max($worst, abs($gain - 1.0))}]
+    }
+    return [expr {100.0 * $worst}]
 }
 
 # Model against transistors: full-scale error in percent, and the error at
@@ -325,12 +347,14 @@ proc model::compare {circuit model} {
 
 # Figure lines of the bench
 proc model::report {trim circuit bit_currents mirror comparison} {
+    variable branches
+    set gains [lmap branch $branches {dict get $mirror gain_$branch}]
     set lines {}
     lappend lines [format "fs_error_pct = %.4f" [dict get $comparison fs_error_pct]]
-    lappend lines [format "gain_error_pct = %.4f" \
-        [model::gain_error [dict get $mirror gain_a] [dict get $mirror gain_b]]]
-    lappend lines [format "gain_a = %.6f" [dict get $mirror gain_a]]
-    lappend lines [format "gain_b = %.6f" [dict get $mirror gain_b]]
+    lappend lines [format "gain_error_pct = %.4f" [model::gain_error $gains]]
+    foreach branch $branches gain $gains {
+        lappend lines [format "gain_%s = %.6f" $branch $gain]
+    }
     lappend lines [format "g_rel_per_v = %.6f" [dict get $mirror g_rel]]
     set bit 0
     foreach current $bit_currents {

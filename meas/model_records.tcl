@@ -13,6 +13,7 @@ source [file join [file dirname [info script]] linearity.tcl]
 namespace eval records {
     variable corners      {tt slow fast}
     variable temperatures {-20 27 85}
+    variable branches     {a b c}
 }
 
 # -----------------------------------------------------------------------------
@@ -75,8 +76,8 @@ proc records::card {path} {
 # Sweep and table
 # -----------------------------------------------------------------------------
 
-# Model currents of both branches at every code, as rows of code, IOUTA and
-# IOUTB, run in the point folder
+# Model currents of every branch at every code, as rows of code, IOUTA, IOUTB
+# and IOUTC, run in the point folder
 proc records::sweep {point root} {
     set point [file normalize $point]
     set card [records::card [file join $point model_card.spice]]
@@ -95,33 +96,50 @@ proc records::sweep {point root} {
     if {$failed} {
         error "ngspice stopped on [file join $point sweep.sp]: $message"
     }
-    return [table::read [file join $point codes.txt] {code current_a current_b}]
+    return [table::read [file join $point codes.txt] {code current_a current_b current_c}]
 }
 
-# Table lines of code, both currents in uA, and DNL and INL of each branch
-# against its own endpoint LSB, with the summary of the worst values
+# Table lines of code, the three currents in uA, and DNL and INL of each
+# branch against its own endpoint LSB, with the summary of the worst values
 proc records::table {rows} {
-    set sweeps [linearity::branches $rows]
-    set lines [list [format "%4s %10s %10s %8s %8s %8s %8s" \
-        code iouta_ua ioutb_ua dnl_a inl_a dnl_b inl_b]]
+    variable branches
+    set header [list [format %4s code]]
+    foreach branch $branches {
+        lappend header [format %10s iout${branch}_ua]
+    }
+    foreach branch $branches {
+        lappend header [format %8s dnl_$branch] [format %8s inl_$branch]
+    }
+    set lines [list [join $header " "]]
+
     set summary [dict create]
-    foreach branch {a b} {
-        set errors($branch) [linearity::errors [dict get $sweeps $branch]]
-        set currents($branch) [dict get $sweeps $branch]
+    set column 1
+    foreach branch $branches {
+        set currents($branch) [linearity::currents [lmap row $rows {
+            list [lindex $row 0] [lindex $row $column]
+        }]]
+        set errors($branch) [linearity::errors $currents($branch)]
         dict set summary fs_$branch [lindex $currents($branch) end]
         dict set summary dnl_$branch [linearity::worst [dict get $errors($branch) dnl]]
         dict set summary inl_$branch [linearity::worst [dict get $errors($branch) inl]]
+        incr column
     }
+
     for {set code 0} {$code < 128} {incr code} {
-        set values [list [expr {[lindex $currents(a) $code] * 1e6}] [expr {[lindex $currents(b) $code] * 1e6}]]
-        if {$code == 0} {
-            lappend lines [format "%4d %10.5f %10.5f %8s %8.4f %8s %8.4f" $code {*}$values - 0.0 - 0.0]
-            continue
+        set fields [list [format %4d $code]]
+        foreach branch $branches {
+            lappend fields [format %10.5f [expr {[lindex $currents($branch) $code] * 1e6}]]
         }
-        set step [expr {$code - 1}]
-        lappend lines [format "%4d %10.5f %10.5f %8.4f %8.4f %8.4f %8.4f" $code {*}$values \
-            [lindex [dict get $errors(a) dnl] $step] [lindex [dict get $errors(a) inl] $step] \
-            [lindex [dict get $errors(b) dnl] $step] [lindex [dict get $errors(b) inl] $step]]
+        foreach branch $branches {
+            if {$code == 0} {
+                lappend fields [format %8s -] [format %8.4f 0.0]
+            } else {
+                set step [expr {$code - 1}]
+                lappend fields [format %8.4f [lindex [dict get $errors($branch) dnl] $step]] \
+                    [format %8.4f [lindex [dict get $errors($branch) inl] $step]]
+            }
+        }
+        lappend lines [join $fields " "]
     }
     return [dict create lines $lines summary $summary]
 }
@@ -133,31 +151,43 @@ proc records::table {rows} {
 # A datasheet table of every run; entries are dicts with corner, temp, run
 # and either summary and figures, or failure
 proc records::summary {entries} {
+    variable branches
     set shown [list apply {{value} {expr {abs($value) < 0.0005 ? 0.0 : $value}}}]
-    set rule "====== ==== ==== ====== ====== ====== ====== ====== ======"
+    set rule "====== ==== ==== [join [lrepeat [expr {3 * [llength $branches]}] ======] { }]"
+    set names "Corner Temp Trim"
+    set units "       (C)      "
+    foreach quantity {FS DNL INL} unit {(uA) (LSB) (LSB)} {
+        foreach branch $branches {
+            append names [format " %-6s" "$quantity [string toupper $branch]"]
+            append units [format " %-6s" $unit]
+        }
+    }
     set lines [list \
         "The model's transfer at each process corner and temperature is listed in the" \
-        "table below, both branches on 0.6 V receivers, with the trim code chosen at" \
+        "table below, every branch on a 0.6 V receiver, with the trim code chosen at" \
         "27 C. DNL and INL are the largest magnitudes over the 128 codes, each branch" \
         "against its own endpoint LSB." \
-        "" $rule \
-        "Corner Temp Trim FS A   FS B   DNL A  DNL B  INL A  INL B" \
-        "       (C)       (uA)   (uA)   (LSB)  (LSB)  (LSB)  (LSB)" \
-        $rule]
+        "" $rule [string trimright $names] [string trimright $units] $rule]
     set failures {}
     foreach entry $entries {
         set where [format "%-6s %4s" [dict get $entry corner] [dict get $entry temp]]
         if {[dict exists $entry failure]} {
-            lappend lines [format "%s %4s %6s %6s %6s %6s %6s %6s" $where - failed - - - - -]
+            set fields [lrepeat [expr {3 * [llength $branches] - 1}] [format %6s -]]
+            lappend lines "$where [format %4s -] [format %6s failed] [join $fields { }]"
             lappend failures "[dict get $entry run]: [dict get $entry failure]"
             continue
         }
         set summary [dict get $entry summary]
-        lappend lines [format "%s %4d %6.3f %6.3f %6.3f %6.3f %6.3f %6.3f" $where \
-            [expr {int([dict get $entry figures trim_code])}] \
-            [expr {[dict get $summary fs_a] * 1e6}] [expr {[dict get $summary fs_b] * 1e6}] \
-            [{*}$shown [dict get $summary dnl_a]] [{*}$shown [dict get $summary dnl_b]] \
-            [{*}$shown [dict get $summary inl_a]] [{*}$shown [dict get $summary inl_b]]]
+        set fields {}
+        foreach branch $branches {
+            lappend fields [format %6.3f [expr {[dict get $summary fs_$branch] * 1e6}]]
+        }
+        foreach quantity {dnl inl} {
+            foreach branch $branches {
+                lappend fields [format %6.3f [{*}$shown [dict get $summary ${quantity}_$branch]]]
+            }
+        }
+        lappend lines "$where [format %4d [expr {int([dict get $entry figures trim_code])}]] [join $fields { }]"
     }
     lappend lines $rule
     if {[llength $failures]} {

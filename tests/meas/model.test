@@ -11,15 +11,17 @@ set cases [file join $root tests cases model]
 
 proc near {a b {tolerance 1e-9}} { expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b), 1e-30)} }
 
-# Mirror rows for a branch ratio of G (1 + g (V - 0.6)) on each branch, with
-# pins 6 mV under the receiver as on a 1 kohm load
-proc mirror_rows {gain_a slope_a gain_b slope_b {sum 6.3e-6}} {
+# Mirror rows for a branch ratio of G (1 + g (V - 0.6)) on branches A, B and
+# C, with pins 6 mV under the receiver as on a 1 kohm load
+proc mirror_rows {gains slopes {sum 6.3e-6}} {
     set rows {}
     foreach load {0.6 0.3 0.9} {
         set voltage [expr {$load - 0.006}]
-        set current_a [expr {$sum * $gain_a * (1 + $slope_a * ($voltage - 0.6))}]
-        set current_b [expr {$sum * $gain_b * (1 + $slope_b * ($voltage - 0.6))}]
-        lappend rows [list $load $voltage $current_a $voltage $current_b $sum]
+        set row [list $load]
+        foreach gain $gains slope $slopes {
+            lappend row $voltage [expr {$sum * $gain * (1 + $slope * ($voltage - 0.6))}]
+        }
+        lappend rows [concat $row $sum]
     }
     return $rows
 }
@@ -51,61 +53,78 @@ proc lines_of {path} {
 # Output mirror
 # -----------------------------------------------------------------------------
 
-test mirror_known {gains at 0.6 V and the mean slope of both branches} -body {
-    set mirror [model::mirror [mirror_rows 1.01 0.02 0.99 0.04]]
+test mirror_known {gains at 0.6 V and the mean slope of the three branches} -body {
+    set mirror [model::mirror [mirror_rows {1.01 0.99 1.02} {0.02 0.04 0.03}]]
     list [near [dict get $mirror gain_a] 1.01] [near [dict get $mirror gain_b] 0.99] \
-        [near [dict get $mirror g_rel] 0.03]
-} -result {1 1 1}
+        [near [dict get $mirror gain_c] 1.02] [near [dict get $mirror g_rel] 0.03]
+} -result {1 1 1 1}
 
 test mirror_half {an input stack at twice the width gives half} -body {
-    set mirror [model::mirror [mirror_rows 0.5 0.02 0.5 0.02]]
-    list [near [dict get $mirror gain_a] 0.5] [near [dict get $mirror g_rel] 0.02]
-} -result {1 1}
+    set mirror [model::mirror [mirror_rows {0.5 0.5 0.5} {0.02 0.02 0.02}]]
+    list [near [dict get $mirror gain_a] 0.5] [near [dict get $mirror gain_c] 0.5] \
+        [near [dict get $mirror g_rel] 0.02]
+} -result {1 1 1}
 
 test mirror_falling {a current that falls with the pin voltage gives a negative slope} -body {
-    set mirror [model::mirror [mirror_rows 1.0 -0.05 1.0 -0.03]]
+    set mirror [model::mirror [mirror_rows {1.0 1.0 1.0} {-0.05 -0.03 -0.04}]]
     near [dict get $mirror g_rel] -0.04
 } -result 1
 
+test mirror_branch_c {branch C's gain comes from its own columns} -body {
+    set mirror [model::mirror [mirror_rows {1.0 1.0 0.97} {0.0 0.0 0.06}]]
+    list [near [dict get $mirror gain_a] 1.0] [near [dict get $mirror gain_c] 0.97] \
+        [near [dict get $mirror g_rel] 0.02]
+} -result {1 1 1}
+
 test mirror_order {the rows may come in any order} -body {
-    set rows [mirror_rows 1.01 0.02 0.99 0.04]
+    set rows [mirror_rows {1.01 0.99 1.02} {0.02 0.04 0.03}]
     set mirror [model::mirror [lreverse $rows]]
-    list [near [dict get $mirror gain_a] 1.01] [near [dict get $mirror gain_b] 0.99]
-} -result {1 1}
+    list [near [dict get $mirror gain_a] 1.01] [near [dict get $mirror gain_b] 0.99] \
+        [near [dict get $mirror gain_c] 1.02]
+} -result {1 1 1}
 
 test mirror_missing_level {a missing receiver level fails} -body {
-    model::mirror [lrange [mirror_rows 1 0 1 0] 0 1]
+    model::mirror [lrange [mirror_rows {1 1 1} {0 0 0}] 0 1]
 } -returnCodes error -result {receiver level 0.9 is missing}
 
 test mirror_repeated_level {a level given twice fails} -body {
-    set rows [mirror_rows 1 0 1 0]
+    set rows [mirror_rows {1 1 1} {0 0 0}]
     model::mirror [lreplace $rows 2 2 [lindex $rows 1]]
 } -returnCodes error -result {receiver level 0.3 appears twice}
 
 test mirror_unknown_level {an unknown level fails} -body {
-    set rows [mirror_rows 1 0 1 0]
+    set rows [mirror_rows {1 1 1} {0 0 0}]
     model::mirror [lreplace $rows 2 2 [lreplace [lindex $rows 2] 0 0 0.8]]
 } -returnCodes error -result {receiver level 0.8 is not one of 0.6 0.3 0.9}
 
+test mirror_two_branches {rows of two branches fail} -body {
+    model::mirror [mirror_rows {1 1} {0 0}]
+} -returnCodes error -result {receiver level 0.6 has 6 values, not 8}
+
 test mirror_dead_sum {a dead array fails} -body {
-    model::mirror [mirror_rows 1 0 1 0 1e-6]
+    model::mirror [mirror_rows {1 1 1} {0 0 0} 1e-6]
 } -returnCodes error -match glob -result {SUM carries 1e-06 A*so the block is dead}
 
 test mirror_dead_branch {a dead branch fails} -body {
-    model::mirror [mirror_rows 1 0 0.2 0]
+    model::mirror [mirror_rows {1 0.2 1} {0 0 0}]
 } -returnCodes error -match glob -result {branch B carries*so the block is dead}
+
+test mirror_dead_branch_c {a dead branch C fails} -body {
+    model::mirror [mirror_rows {1 1 0.2} {0 0 0}]
+} -returnCodes error -match glob -result {branch C carries*so the block is dead}
 
 test mirror_stuck_pin {a pin that does not follow its receiver fails} -body {
     set rows {}
     foreach load {0.6 0.3 0.9} {
-        lappend rows [list $load 0.59 6.3e-6 [expr {$load - 0.006}] 6.3e-6 6.3e-6]
+        set voltage [expr {$load - 0.006}]
+        lappend rows [list $load $voltage 6.3e-6 $voltage 6.3e-6 0.59 6.3e-6 6.3e-6]
     }
     model::mirror $rows
-} -returnCodes error -match glob -result {branch a moved only from 0.590 to 0.590 V}
+} -returnCodes error -match glob -result {branch c moved only from 0.590 to 0.590 V}
 
 test mirror_short_table {a table with a missing column fails} -body {
-    table::read [file join $cases mirror_short.txt] {load voltage_a current_a voltage_b current_b current_sum}
-} -returnCodes error -match glob -result {*has 5 fields, not 6}
+    table::read [file join $cases mirror_short.txt] $model::mirror_columns
+} -returnCodes error -match glob -result {*has 7 fields, not 8}
 
 # -----------------------------------------------------------------------------
 # Whole circuit and model readings
@@ -179,19 +198,27 @@ test compare_dead_model {a model that gives under 2 uA fails} -body {
     model::compare {127 6.35e-6 63 3.15e-6 64 3.2e-6 0 0} {127 1e-6 63 0.5e-6 64 0.5e-6 0 0}
 } -returnCodes error -match glob -result {the model gives*}
 
-test gain_error_either_branch {the worse branch wins in both orders and either sign} -body {
-    list [near [model::gain_error 1.01 0.97] 3.0] [near [model::gain_error 0.97 1.01] 3.0] \
-        [near [model::gain_error 1.02 0.99] 2.0] [near [model::gain_error 0.99 1.02] 2.0] \
-        [near [model::gain_error 0.5 0.5] 50.0]
-} -result {1 1 1 1 1}
+test gain_error_any_branch {the worst branch wins in any place and either sign} -body {
+    list [near [model::gain_error {0.97 1.01 1.0}] 3.0] [near [model::gain_error {1.01 0.97 1.0}] 3.0] \
+        [near [model::gain_error {1.0 1.01 0.97}] 3.0] [near [model::gain_error {1.02 0.99 1.0}] 2.0] \
+        [near [model::gain_error {0.99 1.0 1.02}] 2.0] [near [model::gain_error {0.5 0.5 0.5}] 50.0]
+} -result {1 1 1 1 1 1}
+
+test gain_error_none {no gain fails} -body {
+    model::gain_error {}
+} -returnCodes error -result {no branch gain}
 
 test card_known {the card holds every parameter} -body {
-    model::card {5e-8 1e-7 2e-7 4e-7 8e-7 1.6e-6 3.2e-6} {gain_a 1.01 gain_b 0.99 g_rel 0.03}
-} -result {.model dac_fit argbiasdac_model i0=5.000000e-08 i1=1.000000e-07 i2=2.000000e-07 i3=4.000000e-07 i4=8.000000e-07 i5=1.600000e-06 i6=3.200000e-06 gain_a=1.0100000 gain_b=0.9900000 g_rel=0.0300000}
+    model::card {5e-8 1e-7 2e-7 4e-7 8e-7 1.6e-6 3.2e-6} {gain_a 1.01 gain_b 0.99 gain_c 1.02 g_rel 0.03}
+} -result {.model dac_fit argbiasdac_model i0=5.000000e-08 i1=1.000000e-07 i2=2.000000e-07 i3=4.000000e-07 i4=8.000000e-07 i5=1.600000e-06 i6=3.200000e-06 gain_a=1.0100000 gain_b=0.9900000 gain_c=1.0200000 g_rel=0.0300000}
 
 test card_short {six bit currents fail} -body {
-    model::card {5e-8 1e-7 2e-7 4e-7 8e-7 1.6e-6} {gain_a 1 gain_b 1 g_rel 0}
+    model::card {5e-8 1e-7 2e-7 4e-7 8e-7 1.6e-6} {gain_a 1 gain_b 1 gain_c 1 g_rel 0}
 } -returnCodes error -result {6 bit currents, not 7}
+
+test card_no_gain_c {a mirror without branch C fails} -body {
+    model::card {5e-8 1e-7 2e-7 4e-7 8e-7 1.6e-6 3.2e-6} {gain_a 1 gain_b 1 g_rel 0}
+} -returnCodes error -match glob -result {*gain_c*}
 
 test with_card {the deck's empty card is replaced} -body {
     model::with_card {{* title} {ndut a b dac_fit} {.model dac_fit argbiasdac_model} .end} {.model dac_fit argbiasdac_model i0=1}
@@ -203,9 +230,10 @@ test with_card_missing {a deck without the card fails} -body {
 
 test report_names {every figure is printed under its name} -body {
     set lines [model::report 9 {127 6.35e-6 63 3.15e-6 64 3.2e-6 0 0} {5e-8 1e-7 2e-7 4e-7 8e-7 1.6e-6 3.2e-6} \
-        {gain_a 1.01 gain_b 0.97 g_rel 0.03} {fs_error_pct 0.5 error_63 0.25 error_64 -0.25}]
-    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 5] [lindex $lines 13] [lindex $lines end-1] [lindex $lines end]
-} -result {{fs_error_pct = 0.5000} {gain_error_pct = 3.0000} {i0_na = 50.00000} {error_64_lsb = -0.2500} {trim_code = 9} {fs_ua = 6.35000}}
+        {gain_a 1.01 gain_b 0.98 gain_c 0.96 g_rel 0.03} {fs_error_pct 0.5 error_63 0.25 error_64 -0.25}]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 4] [lindex $lines 6] [lindex $lines 14] \
+        [lindex $lines end-1] [lindex $lines end]
+} -result {{fs_error_pct = 0.5000} {gain_error_pct = 4.0000} {gain_c = 0.960000} {i0_na = 50.00000} {error_64_lsb = -0.2500} {trim_code = 9} {fs_ua = 6.35000}}
 
 # -----------------------------------------------------------------------------
 # Decks and logs

@@ -11,20 +11,20 @@ set cases [file join $root tests cases model records]
 
 proc near {a b} { expr {abs($a - $b) < 1e-9} }
 
-# Rows of code, IOUTA and IOUTB: 50 nA steps, with chosen codes of each
-# branch moved by a share of an LSB
-proc sweep_rows {moves_a moves_b} {
+# Rows of code, IOUTA, IOUTB and IOUTC: 50 nA steps, with chosen codes of
+# each branch moved by a share of an LSB
+proc sweep_rows {moves_a moves_b {moves_c {}}} {
     set rows {}
     for {set code 0} {$code < 128} {incr code} {
-        set current_a [expr {$code * 50e-9}]
-        set current_b [expr {$code * 50e-9}]
-        if {[dict exists $moves_a $code]} {
-            set current_a [expr {$current_a + [dict get $moves_a $code] * 50e-9}]
+        set row [list $code]
+        foreach moves [list $moves_a $moves_b $moves_c] {
+            set current [expr {$code * 50e-9}]
+            if {[dict exists $moves $code]} {
+                set current [expr {$current + [dict get $moves $code] * 50e-9}]
+            }
+            lappend row $current
         }
-        if {[dict exists $moves_b $code]} {
-            set current_b [expr {$current_b + [dict get $moves_b $code] * 50e-9}]
-        }
-        lappend rows [list $code $current_a $current_b]
+        lappend rows $row
     }
     return $rows
 }
@@ -82,45 +82,62 @@ test table_ideal {an ideal sweep: 128 rows and a header, full scale, no error} -
     set table [records::table [sweep_rows {} {}]]
     set summary [dict get $table summary]
     list [llength [dict get $table lines]] [near [dict get $summary fs_a] 6.35e-6] \
-        [near [dict get $summary dnl_a] 0] [near [dict get $summary inl_b] 0]
-} -result {129 1 1 1}
+        [near [dict get $summary fs_c] 6.35e-6] [near [dict get $summary dnl_a] 0] \
+        [near [dict get $summary inl_b] 0] [near [dict get $summary inl_c] 0]
+} -result {129 1 1 1 1 1}
 
 test table_branch_a {a step error on branch A stays on branch A} -body {
     set summary [dict get [records::table [sweep_rows {64 0.5 65 0.3} {}]] summary]
     list [format %.4f [dict get $summary dnl_a]] [format %.4f [dict get $summary inl_a]] \
-        [near [dict get $summary dnl_b] 0]
-} -result {0.5000 0.5000 1}
+        [near [dict get $summary dnl_b] 0] [near [dict get $summary dnl_c] 0]
+} -result {0.5000 0.5000 1 1}
 
 test table_branch_b {the same error on branch B, with the opposite sign} -body {
     set summary [dict get [records::table [sweep_rows {} {64 -0.5 65 -0.3}]] summary]
     list [near [dict get $summary dnl_a] 0] [format %.4f [dict get $summary dnl_b]] \
-        [format %.4f [dict get $summary inl_b]]
-} -result {1 -0.5000 -0.5000}
+        [format %.4f [dict get $summary inl_b]] [near [dict get $summary inl_c] 0]
+} -result {1 -0.5000 -0.5000 1}
 
-test table_row {a row holds both currents in uA and each branch's errors} -body {
-    lindex [dict get [records::table [sweep_rows {64 0.5} {64 -0.25}]] lines] 65
-} -result {  64    3.22500    3.18750   0.5000   0.5000  -0.2500  -0.2500}
+test table_branch_c {an error on branch C stays on branch C} -body {
+    set summary [dict get [records::table [sweep_rows {} {} {32 0.4 33 -0.2}]] summary]
+    list [near [dict get $summary dnl_a] 0] [near [dict get $summary inl_b] 0] \
+        [format %.4f [dict get $summary dnl_c]] [format %.4f [dict get $summary inl_c]]
+} -result {1 1 -0.6000 0.4000}
+
+test table_row {a row holds the three currents in uA and each branch's errors} -body {
+    lindex [dict get [records::table [sweep_rows {64 0.5} {64 -0.25} {64 0.125}]] lines] 65
+} -result {  64    3.22500    3.18750    3.20625   0.5000   0.5000  -0.2500  -0.2500   0.1250   0.1250}
+
+test table_header {the header names every branch's columns} -body {
+    lindex [dict get [records::table [sweep_rows {} {}]] lines] 0
+} -result {code   iouta_ua   ioutb_ua   ioutc_ua    dnl_a    inl_a    dnl_b    inl_b    dnl_c    inl_c}
 
 test table_short {a sweep with a missing code fails} -body {
     records::table [lrange [sweep_rows {} {}] 0 126]
 } -returnCodes error -match glob -result {codes 127 are missing}
 
 test table_dead {a dead model fails} -body {
-    records::table [lmap row [sweep_rows {} {}] {list [lindex $row 0] 0 0}]
+    records::table [lmap row [sweep_rows {} {}] {list [lindex $row 0] 0 0 0}]
+} -returnCodes error -match glob -result {*so the circuit is dead}
+
+test table_dead_c {a dead branch C fails} -body {
+    records::table [lmap row [sweep_rows {} {}] {lreplace $row 3 3 0}]
 } -returnCodes error -match glob -result {*so the circuit is dead}
 
 test summary_rows {a run's row and a failed run's row and reason} -body {
     set good [dict create corner tt temp 27 run r/model-tt-27 figures {trim_code 9} \
-        summary {fs_a 6.35e-6 fs_b 6.3e-6 dnl_a 0.25 dnl_b -0.125 inl_a -0.5 inl_b 0.375}]
+        summary {fs_a 6.35e-6 fs_b 6.3e-6 fs_c 6.32e-6 dnl_a 0.25 dnl_b -0.125 dnl_c 0.0625
+                 inl_a -0.5 inl_b 0.375 inl_c -0.25}]
     set bad [dict create corner fast temp -20 run r/model-fast--20 failure "no card"]
     set lines [records::summary [list $good $bad]]
-    list [lindex $lines 9] [lindex $lines 10] [lindex $lines end]
-} -result {{tt       27    9  6.350  6.300  0.250 -0.125 -0.500  0.375} {fast    -20    - failed      -      -      -      -      -} {- r/model-fast--20: no card}}
+    list [lindex $lines 6] [lindex $lines 9] [lindex $lines 10] [lindex $lines end]
+} -result {{Corner Temp Trim FS A   FS B   FS C   DNL A  DNL B  DNL C  INL A  INL B  INL C} {tt       27    9  6.350  6.300  6.320  0.250 -0.125  0.062 -0.500  0.375 -0.250} {fast    -20    - failed      -      -      -      -      -      -      -      -} {- r/model-fast--20: no card}}
 
 test summary_negative_zero {a value that rounds to zero prints without a sign} -body {
     set entry [dict create corner tt temp 27 run r/model-tt-27 figures {trim_code 9} \
-        summary {fs_a 6.35e-6 fs_b 6.35e-6 dnl_a -0.0002 dnl_b 0.0004 inl_a -0.0006 inl_b 0}]
+        summary {fs_a 6.35e-6 fs_b 6.35e-6 fs_c 6.35e-6 dnl_a -0.0002 dnl_b 0.0004 dnl_c -0.0001
+                 inl_a -0.0006 inl_b 0 inl_c -0.0004}]
     lindex [records::summary [list $entry]] 9
-} -result {tt       27    9  6.350  6.350  0.000  0.000 -0.001  0.000}
+} -result {tt       27    9  6.350  6.350  6.350  0.000  0.000  0.000 -0.001  0.000  0.000}
 
 cleanupTests
