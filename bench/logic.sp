@@ -29,9 +29,9 @@ rcode_in0 code_in0_drive code_in0 1k
 asample [tclk trst_n TEST walk code_in6 code_in5 code_in4 code_in3 code_in2 code_in1 code_in0]
 +       [d_tclk d_trst_n d_test d_walk d_cin6 d_cin5 d_cin4 d_cin3 d_cin2 d_cin1 d_cin0] tester_in
 aseq    [d_tclk d_trst_n d_test d_walk d_cin6 d_cin5 d_cin4 d_cin3 d_cin2 d_cin1 d_cin0]
-+       [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_sel d_done] sequencer
-adrive  [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_sel d_done]
-+       [logic6 logic5 logic4 logic3 logic2 logic1 logic0 logic_sel logic_done] logic_out
++       [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_sel1 d_sel0 d_done] sequencer
+adrive  [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_sel1 d_sel0 d_done]
++       [logic6 logic5 logic4 logic3 logic2 logic1 logic0 logic_sel1 logic_sel0 logic_done] logic_out
 
 * One threshold only: a level between two reaches Icarus as x, and 0, x, 1
 * counts as two rising edges of tclk.
@@ -47,7 +47,8 @@ rcode3 logic3 CODE3 1k
 rcode2 logic2 CODE2 1k
 rcode1 logic1 CODE1 1k
 rcode0 logic0 CODE0 1k
-rsel   logic_sel  SEL  1k
+rsel1  logic_sel1 SEL1 1k
+rsel0  logic_sel0 SEL0 1k
 rdone  logic_done DONE 1k
 ccode6 CODE6 0 50f
 ccode5 CODE5 0 50f
@@ -56,20 +57,23 @@ ccode3 CODE3 0 50f
 ccode2 CODE2 0 50f
 ccode1 CODE1 0 50f
 ccode0 CODE0 0 50f
-csel   SEL   0 50f
+csel1  SEL1  0 50f
+csel0  SEL0  0 50f
 cdone  DONE  0 50f
 
 * model at the untrimmed trim code 1000
 ndut VDD 0 0 0 0 VDD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
-+ TEST SEL IOUTA IOUTB PAD DUMP argbiasdac
++ TEST SEL0 SEL1 IOUTA IOUTB IOUTC PAD DUMP argbiasdac
 .model argbiasdac argbiasdac_model
 
 * receivers and tester at 0.6 V
 vdump DUMP 0 0
 vloada loada 0 0.6
 vloadb loadb 0 0.6
+vloadc loadc 0 0.6
 rloada loada IOUTA 1k
 rloadb loadb IOUTB 1k
+rloadc loadc IOUTC 1k
 cpad PAD 0 0.5p
 rtester PAD tester 1k
 vtester tester 0 0.6
@@ -77,16 +81,18 @@ vtester tester 0 0.6
 .control
 pre_osdi argbiasdac_model.osdi
 set num_threads=1
-save i(vtester) i(vloada) i(vloadb) v(SEL) v(DONE)
+save i(vtester) i(vloada) i(vloadb) i(vloadc) v(SEL0) v(SEL1) v(DONE)
 run
 let pad   = -i(vtester)
 let iouta = -i(vloada)
 let ioutb = -i(vloadb)
-let sel   = v(SEL)
+let ioutc = -i(vloadc)
+let sel0  = v(SEL0)
+let sel1  = v(SEL1)
 let done  = v(DONE)
 set wr_singlescale
 set wr_vecnames
-wrdata readings.txt pad iouta ioutb sel done
+wrdata readings.txt pad iouta ioutb ioutc sel0 sel1 done
 .endc
 
 .end

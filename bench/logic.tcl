@@ -10,10 +10,11 @@ namespace eval logic {
     variable edge       10e-9
     variable lsb        50e-9
     variable walk_codes {0 1 2 4 8 16 32 64 127}
-    variable columns    {time pad iouta ioutb sel done}
+    variable branches   3
+    variable columns    {time pad iouta ioutb ioutc sel0 sel1 done}
 
-    # reset test: checkpoints of the testbench times the nine output bits
-    variable reset_bits 54
+    # reset test: checkpoints of the testbench times the ten output bits
+    variable reset_bits 60
 }
 
 # -----------------------------------------------------------------------------
@@ -39,12 +40,12 @@ proc logic::program {} {
         apply $add 1 [dict create trst_n 1 code_in $code]
     }
 
-    # full sweep on both branches, done, and done held
-    apply $add 260 {test 1}
+    # full sweep on A, B and C, done, and done held
+    apply $add 388 {test 1}
 
-    # test low clears the stepper, then the walk on both branches
+    # test low clears the stepper, then the walk on A, B and C
     apply $add 1 {test 0 code_in 37}
-    apply $add 21 {test 1 walk 1}
+    apply $add 30 {test 1 walk 1}
 
     # test low again, sweep into branch A, reset in mid-sweep
     apply $add 1 {test 0 code_in 99}
@@ -54,14 +55,16 @@ proc logic::program {} {
     # release with test high: two edges consumed, the third advances
     apply $add 6 {trst_n 1}
 
-    # walk raised at position 4, lowered again at position 3 of branch B
+    # walk raised at position 4, lowered again at position 3 of branch B,
+    # raised again at position 2 of branch C, then done
     apply $add 8 {walk 1}
     apply $add 127 {walk 0}
+    apply $add 10 {walk 1}
 
     # walk raised past position 8, where it shows full scale
-    apply $add 1 {test 0 code_in 127}
+    apply $add 1 {test 0 walk 0 code_in 127}
     apply $add 31 {test 1}
-    apply $add 20 {walk 1}
+    apply $add 22 {walk 1}
 
     # code_in back to zero with test low
     apply $add 2 {test 0 walk 0 code_in 0}
@@ -76,9 +79,9 @@ proc logic::program {} {
 # that can advance. A rising edge with test low clears the stepper, and one
 # with test high advances it one position unless done is set. The last
 # position is 127, or 8 with walk high; past it branch A moves to position 0
-# of branch B, and branch B sets done and holds. With walk high a position
-# shows its walk code, and positions above 8 show full scale. With test low
-# the code is code_in.
+# of branch B, B to position 0 of C, and C sets done and holds. With walk
+# high a position shows its walk code, and positions above 8 show full scale.
+# With test low the code is code_in and sel is 0.
 
 proc logic::walk_code {position} {
     variable walk_codes
@@ -90,6 +93,7 @@ proc logic::walk_code {position} {
 
 # State read in each step, as a dict of code, sel, done and test
 proc logic::expect {steps} {
+    variable branches
     set edges_since_release 0
     set position 0
     set branch 0
@@ -124,8 +128,8 @@ proc logic::expect {steps} {
             set last [expr {$walk ? 8 : 127}]
             if {$position < $last} {
                 incr position
-            } elseif {!$branch} {
-                set branch 1
+            } elseif {$branch < $branches - 1} {
+                incr branch
                 set position 0
             } else {
                 set done 1
@@ -191,7 +195,8 @@ proc logic::tester_deck {steps} {
 # Readings
 # -----------------------------------------------------------------------------
 
-# Rows of time, pad, iouta, ioutb, sel and done from wrdata with a header
+# Rows of time, pad, iouta, ioutb, ioutc, sel0, sel1 and done from wrdata
+# with a header
 proc logic::parse_readings {text} {
     variable columns
     set lines [split [string trim $text] \n]
@@ -244,14 +249,10 @@ proc logic::sample {rows times} {
     return $samples
 }
 
-# Checks that judge makes: three currents in every state, sel and done in
-# each state in test mode
+# Checks that judge makes: four currents, two sel bits and done in every
+# state
 proc logic::planned_checks {states} {
-    set checks 0
-    foreach state $states {
-        incr checks [expr {[dict get $state test] ? 5 : 3}]
-    }
-    return $checks
+    return [expr {7 * [llength $states]}]
 }
 
 proc logic::read_times {count} {
@@ -265,9 +266,9 @@ proc logic::read_times {count} {
 }
 
 # Every state against its reading. In test mode the selected branch must be
-# at the pad and the other at its pin, sel and done at their levels. With
-# test low both branches must be at their pins and the pad empty. Currents
-# pass within half an LSB.
+# at the pad and the other two at their pins. With test low every branch
+# must be at its pin and the pad empty. Currents pass within half an LSB, and
+# sel and done must be at their levels in every state.
 proc logic::judge {states samples} {
     variable lsb
     variable vdd
@@ -280,36 +281,35 @@ proc logic::judge {states samples} {
     set report {}
     set index 0
     foreach state $samples expected $states {
-        lassign $state pad iouta ioutb sel done
+        lassign $state pad iouta ioutb ioutc sel0 sel1 done
         set current [expr {[dict get $expected code] * $lsb}]
-        if {[dict get $expected test]} {
-            set selected [dict get $expected sel]
-            set wanted [list $current [expr {$selected ? $current : 0.0}] \
-                [expr {$selected ? 0.0 : $current}]]
-        } else {
-            set wanted [list 0.0 $current $current]
+        set selected [expr {[dict get $expected test] ? [dict get $expected sel] : -1}]
+        set wanted [list [expr {$selected >= 0 ? $current : 0.0}]]
+        foreach branch {0 1 2} {
+            lappend wanted [expr {$branch == $selected ? 0.0 : $current}]
         }
 
         set faults {}
-        foreach name {pad iouta ioutb} reading [list $pad $iouta $ioutb] target $wanted {
+        foreach name {pad iouta ioutb ioutc} reading [list $pad $iouta $ioutb $ioutc] target $wanted {
             incr checks
             if {abs($reading - $target) > 0.5 * $lsb} {
                 lappend faults [format "%s %.4g A, not %.4g A" $name $reading $target]
             }
         }
-        if {[dict get $expected test]} {
-            foreach name {sel done} level [list $sel $done] {
-                incr checks
-                if {($level > 0.5 * $vdd) != [dict get $expected $name]} {
-                    lappend faults [format "%s at %.3g V, not %d" $name $level [dict get $expected $name]]
-                }
+        set sel [dict get $expected sel]
+        set levels [list sel0 $sel0 [expr {$sel & 1}] sel1 $sel1 [expr {$sel >> 1}] \
+            done $done [dict get $expected done]]
+        foreach {name level target} $levels {
+            incr checks
+            if {($level > 0.5 * $vdd) != $target} {
+                lappend faults [format "%s at %.3g V, not %d" $name $level $target]
             }
         }
         if {[llength $faults]} {
             incr failures [llength $faults]
             lappend report "step $index ($expected): [join $faults {; }]"
         }
-        set largest [expr {max($largest, abs($pad), abs($iouta), abs($ioutb))}]
+        set largest [expr {max($largest, abs($pad), abs($iouta), abs($ioutb), abs($ioutc))}]
         incr index
     }
     if {$largest < 100 * $lsb} {

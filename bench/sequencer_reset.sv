@@ -9,7 +9,8 @@ module sequencer_reset;
     logic       tclk, trst_n, test, walk;
     logic [6:0] code_in;
     logic [6:0] code;
-    logic       sel, done;
+    logic [1:0] sel;
+    logic       done;
 
     int unknown_bits = 0;
     int checked_bits = 0;
@@ -21,7 +22,7 @@ module sequencer_reset;
     // -------------------------------------------------------------------------
 
     task automatic check(input string label);
-        logic [8:0] outputs;
+        logic [9:0] outputs;
         outputs = {code, sel, done};
         foreach (outputs[bit_index]) begin
             checked_bits++;
