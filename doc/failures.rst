@@ -82,6 +82,15 @@ that failed, its cause and the fix that went into the design.
    ngspice under a time-out of 300 s (a normal run takes seconds), and a
    run that times out prints no figure and fails.
 
+2.6 Walk held high into the next case of the logic bench
+   With branch C added, the tester program raises walk in mid-sweep on C and
+   runs on to done. Walk stayed high into the following case, which is meant
+   to sweep A with walk low and raise walk past position 8, so that case
+   became a plain walk over A, B and C and still passed, with 36 states
+   showing done instead of 13. Fix: that case lowers walk with test, and
+   the program's own test counts the states that show done (13) and branch
+   C (168), so a case that loses its walk level fails there.
+
 3. Output mirror and its bias
 =============================
 
