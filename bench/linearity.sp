@@ -1,13 +1,13 @@
-* argbiasdac linearity of both branches, every code in one transient
+* argbiasdac linearity of the three branches, every code in one transient
 * =============================================================================
-* linearity.sp  --  DNL and INL over the 128 codes, IOUTA and IOUTB
+* linearity.sp  --  DNL and INL over the 128 codes, IOUTA, IOUTB and IOUTC
 * =============================================================================
-* IOUTA and IOUTB are both held at 0.6 V by their receiver loads. After the
+* IOUTA, IOUTB and IOUTC are held at 0.6 V by their receiver loads. After the
 * trim search the circuit powers up at full scale, and its state is saved.
 * The run's own deck is loaded again with that state as nodesets and the
 * supply flat, and the codes step down from full scale in one transient,
 * each read 0.1 us before the next step; meas/linearity.tcl fits the
-* endpoint line of each branch.
+* endpoint line of each branch and judges the worst.
 *
 * Each code step takes 10 ns. With 20 ns, tt sample 7 of the sign-off draw
 * stopped at the step from 64 to 63 with every node voltage NaN, while 2, 5,
@@ -40,7 +40,7 @@ xdut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 
 alterparam code = 127
 reset
-save vloada#branch vloadb#branch
+save vloada#branch vloadb#branch vloadc#branch
 tran 1u 30u
 let powered_a = -i(vloada)
 meas tran powered_fs_a find powered_a at=29.9e-6
@@ -70,7 +70,7 @@ let stop = 128 * $window
 alter vcode_select dc = 127
 alter @vcode_select[pwl] = points
 option reltol = 1e-3 trtol = 56
-save vloada#branch vloadb#branch
+save vloada#branch vloadb#branch vloadc#branch
 tran 1u $&stop
 
 * -----------------------------------------------------------------------------
@@ -79,14 +79,16 @@ tran 1u $&stop
 
 let current_a = -i(vloada)
 let current_b = -i(vloadb)
-echo "code current_a current_b" > codes.txt
+let current_c = -i(vloadc)
+echo "code current_a current_b current_c" > codes.txt
 let step = 0
 while step < 128
   let code = 127 - step
   let read_at = (step + 1) * $window - 0.1e-6
   meas tran reading_a find current_a at=$&read_at
   meas tran reading_b find current_b at=$&read_at
-  echo "$&code $&reading_a $&reading_b" >> codes.txt
+  meas tran reading_c find current_c at=$&read_at
+  echo "$&code $&reading_a $&reading_b $&reading_c" >> codes.txt
   let step = step + 1
 end
 

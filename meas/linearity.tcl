@@ -7,6 +7,7 @@ source [file join [file dirname [info script]] table.tcl]
 namespace eval linearity {
     variable codes 128
     variable least_full_scale 2e-6
+    variable branches {a b c}
 }
 
 # Currents indexed by code, from rows of code and current
@@ -19,6 +20,9 @@ proc linearity::currents {rows} {
             error "code $code is out of range"
         }
         set code [expr {int($code)}]
+        if {[catch {expr {abs($current) < 1.0}} finite] || !$finite} {
+            error "code $code reads '$current', not a current"
+        }
         if {[lindex $currents $code] ne {}} {
             error "code $code appears twice"
         }
@@ -68,52 +72,67 @@ proc linearity::low_steps {dnl {count 3}} {
     return [expr {abs([linearity::worst [lrange $dnl 0 $count-1]])}]
 }
 
-# Rows of code, current_a and current_b split into one sweep per branch
-proc linearity::branches {rows} {
+# Rows of code and one current for each named branch, split into one sweep
+# per branch
+proc linearity::branches {rows names} {
     set sweeps [dict create]
-    foreach {branch column} {a 1 b 2} {
+    set column 1
+    foreach branch $names {
         dict set sweeps $branch [linearity::currents [lmap row $rows {
+            if {[llength $row] != [llength $names] + 1} {
+                error "row '$row' does not hold a code and [llength $names] currents"
+            }
             list [lindex $row 0] [lindex $row $column]
         }]]
+        incr column
     }
     return $sweeps
 }
 
-# Errors of both branches, each against its own endpoint LSB, and the worse
-# branch's figures
+# Errors of every branch, each against its own endpoint LSB, and the worst
+# branch's figures with the name of that branch
 proc linearity::judge {sweeps} {
+    if {![dict size $sweeps]} {
+        error "no branch to judge"
+    }
     set result [dict create]
-    set dnl 0.0
-    set inl 0.0
-    set low 0.0
-    foreach branch {a b} {
-        set errors [linearity::errors [dict get $sweeps $branch]]
-        set branch_dnl [expr {abs([linearity::worst [dict get $errors dnl]])}]
-        set branch_inl [expr {abs([linearity::worst [dict get $errors inl]])}]
-        set branch_low [linearity::low_steps [dict get $errors dnl]]
-        dict set result dnl_$branch $branch_dnl
-        dict set result inl_$branch $branch_inl
+    foreach figure {dnl inl low_steps} {
+        dict set result $figure -1.0
+        dict set result ${figure}_branch {}
+    }
+    dict for {branch currents} $sweeps {
+        set errors [linearity::errors $currents]
+        set figures [dict create \
+            dnl [expr {abs([linearity::worst [dict get $errors dnl]])}] \
+            inl [expr {abs([linearity::worst [dict get $errors inl]])}] \
+            low_steps [linearity::low_steps [dict get $errors dnl]]]
+        dict for {figure value} $figures {
+            dict set result ${figure}_$branch $value
+            if {$value > [dict get $result $figure]} {
+                dict set result $figure $value
+                dict set result ${figure}_branch [string toupper $branch]
+            }
+        }
         dict set result lsb_$branch [dict get $errors lsb]
         dict set result unit_error_$branch [lindex [dict get $errors dnl] 0]
-        set dnl [expr {max($dnl, $branch_dnl)}]
-        set inl [expr {max($inl, $branch_inl)}]
-        set low [expr {max($low, $branch_low)}]
     }
-    dict set result dnl $dnl
-    dict set result inl $inl
-    dict set result low_steps $low
     return $result
 }
 
 proc linearity::main {} {
-    set rows [table::read [file join [table::run_folder] codes.txt] {code current_a current_b}]
-    set result [linearity::judge [linearity::branches $rows]]
+    variable branches
+    set header [list code {*}[lmap branch $branches {string cat current_ $branch}]]
+    set rows [table::read [file join [table::run_folder] codes.txt] $header]
+    set result [linearity::judge [linearity::branches $rows $branches]]
     puts [format "dnl_lsb = %.4f" [dict get $result dnl]]
     puts [format "inl_lsb = %.4f" [dict get $result inl]]
     puts [format "low_step_error_lsb = %.4f" [dict get $result low_steps]]
-    foreach branch {a b} {
+    puts [format "worst branch: dnl %s, inl %s, low steps %s" [dict get $result dnl_branch] \
+        [dict get $result inl_branch] [dict get $result low_steps_branch]]
+    foreach branch $branches {
         puts [format "dnl_%s_lsb = %.4f" $branch [dict get $result dnl_$branch]]
         puts [format "inl_%s_lsb = %.4f" $branch [dict get $result inl_$branch]]
+        puts [format "low_step_error_%s_lsb = %.4f" $branch [dict get $result low_steps_$branch]]
         puts [format "lsb_%s_na = %.3f" $branch [expr {[dict get $result lsb_$branch] * 1e9}]]
         puts [format "unit_error_%s_pct = %.3f" $branch [expr {[dict get $result unit_error_$branch] * 100}]]
     }

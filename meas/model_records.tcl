@@ -101,7 +101,7 @@ proc records::sweep {point root} {
 # Table lines of code, both currents in uA, and DNL and INL of each branch
 # against its own endpoint LSB, with the summary of the worst values
 proc records::table {rows} {
-    set sweeps [linearity::branches $rows]
+    set sweeps [linearity::branches $rows {a b}]
     set lines [list [format "%4s %10s %10s %8s %8s %8s %8s" \
         code iouta_ua ioutb_ua dnl_a inl_a dnl_b inl_b]]
     set summary [dict create]

@@ -109,59 +109,195 @@ test low_steps_third {the step from code 2 to 3 counts} -body {
     near [linearity::low_steps [dict get $errors dnl]] 0.4
 } -result 1
 
-# Both branches
-proc rows_of_two {a b} {
+# Three branches
+proc rows_of_three {a b c} {
     set rows {}
     set code 0
-    foreach current_a $a current_b $b {
-        lappend rows [list $code $current_a $current_b]
+    foreach current_a $a current_b $b current_c $c {
+        lappend rows [list $code $current_a $current_b $current_c]
         incr code
     }
     return $rows
 }
 
+proc judge_three {a b c} {
+    linearity::judge [linearity::branches [rows_of_three $a $b $c] {a b c}]
+}
+
+# Every order of three unequal values over branches A, B and C
+proc orders {values} {
+    lassign $values x y z
+    list [list $x $y $z] [list $x $z $y] [list $y $x $z] [list $y $z $x] [list $z $x $y] [list $z $y $x]
+}
+
+# Branch that holds the largest magnitude of three values
+proc largest {values} {
+    set magnitudes [lmap value $values {expr {abs($value)}}]
+    set index [lsearch -exact $magnitudes [tcl::mathfunc::max {*}$magnitudes]]
+    return [lindex {A B C} $index]
+}
+
 test branches_split {each branch gets its own column} -body {
-    set sweeps [linearity::branches [rows_of_two [sweep {}] [sweep {64 0.5}]]]
-    list [near [lindex [dict get $sweeps a] 64] 3.2e-6] [near [lindex [dict get $sweeps b] 64] 3.225e-6]
+    set sweeps [linearity::branches [rows_of_three [sweep {}] [sweep {64 0.5}] [sweep {64 -0.25}]] {a b c}]
+    list [dict keys $sweeps] [near [lindex [dict get $sweeps a] 64] 3.2e-6] \
+        [near [lindex [dict get $sweeps b] 64] 3.225e-6] [near [lindex [dict get $sweeps c] 64] 3.1875e-6]
+} -result {{a b c} 1 1 1}
+
+test branch_figures {each branch's own figures, known answers} -body {
+    set result [judge_three [sweep {64 0.2}] [sweep {30 -0.4}] [sweep {2 0.25}]]
+    list [near [dict get $result dnl_a] 0.2] [near [dict get $result inl_a] 0.2] \
+        [near [dict get $result dnl_b] 0.4] [near [dict get $result inl_b] 0.4] \
+        [near [dict get $result dnl_c] 0.25] [near [dict get $result low_steps_c] 0.25] \
+        [near [dict get $result low_steps_a] 0] [near [dict get $result low_steps_b] 0]
+} -result {1 1 1 1 1 1 1 1}
+
+test branch_unit_error_sign {a low code 1 gives a negative unit error on its branch alone} -body {
+    set result [judge_three [sweep {}] [sweep {}] [sweep {1 -0.3}]]
+    list [near [dict get $result unit_error_c] -0.3] [near [dict get $result unit_error_a] 0]
 } -result {1 1}
 
-test branch_b_worse {branch B's error is the worse one} -body {
-    set result [linearity::judge [linearity::branches [rows_of_two [sweep {64 0.25}] [sweep {64 0.5}]]]]
-    list [near [dict get $result dnl] 0.5] [near [dict get $result inl] 0.5] \
-        [near [dict get $result dnl_a] 0.25] [near [dict get $result dnl_b] 0.5]
-} -result {1 1 1 1}
+test worst_dnl_every_order {the largest DNL and its branch, in every order} -body {
+    set answers {}
+    foreach order [orders {0.15 -0.45 0.3}] {
+        lassign $order a b c
+        set result [judge_three [sweep [list 64 $a]] [sweep [list 64 $b]] [sweep [list 64 $c]]]
+        lappend answers [near [dict get $result dnl] 0.45] [expr {[dict get $result dnl_branch] eq [largest $order]}]
+    }
+    set answers
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
-test branch_a_worse {branch A's error is the worse one} -body {
-    set result [linearity::judge [linearity::branches [rows_of_two [sweep {20 -0.6}] [sweep {90 0.3}]]]]
-    list [near [dict get $result inl] 0.6] [near [dict get $result inl_a] 0.6] [near [dict get $result inl_b] 0.3]
-} -result {1 1 1}
+test worst_inl_every_order {the largest INL and its branch, in every order} -body {
+    set answers {}
+    foreach order [orders {-0.6 0.2 0.4}] {
+        lassign $order a b c
+        set result [judge_three [sweep [list 40 $a]] [sweep [list 40 $b]] [sweep [list 40 $c]]]
+        lappend answers [near [dict get $result inl] 0.6] [expr {[dict get $result inl_branch] eq [largest $order]}]
+    }
+    set answers
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test worst_low_steps_every_order {the largest low step and its branch, in every order} -body {
+    set answers {}
+    foreach order [orders {0.1 0.28 -0.2}] {
+        lassign $order a b c
+        set result [judge_three [sweep [list 2 $a]] [sweep [list 2 $b]] [sweep [list 2 $c]]]
+        lappend answers [near [dict get $result low_steps] 0.28] \
+            [expr {[dict get $result low_steps_branch] eq [largest $order]}]
+    }
+    set answers
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test worst_figures_apart {DNL, INL and low steps may each come from another branch} -body {
+    set bow {50 0.25 51 0.5 52 0.75 53 0.5 54 0.25}
+    set result [judge_three [sweep $bow] [sweep {50 0.45}] [sweep {1 0.3}]]
+    list [dict get $result dnl_branch] [dict get $result inl_branch] [dict get $result low_steps_branch] \
+        [near [dict get $result dnl] 0.45] [near [dict get $result inl] 0.75] [near [dict get $result low_steps] 0.3]
+} -result {B A C 1 1 1}
 
 test branch_own_lsb {a branch with 2% less gain is judged on its own LSB} -body {
     set low_gain [lmap current [sweep {}] {expr {0.98 * $current}}]
-    set result [linearity::judge [linearity::branches [rows_of_two [sweep {}] $low_gain]]]
-    list [near [dict get $result dnl] 0] [near [dict get $result lsb_b] 49e-9] [near [dict get $result lsb_a] 50e-9]
+    set result [judge_three [sweep {}] [sweep {}] $low_gain]
+    list [near [dict get $result dnl] 0] [near [dict get $result lsb_c] 49e-9] [near [dict get $result lsb_a] 50e-9]
 } -result {1 1 1}
 
-test branch_low_steps {a merged code 0 and 1 on branch B alone counts} -body {
-    set result [linearity::judge [linearity::branches [rows_of_two [sweep {}] [sweep {0 1.0}]]]]
-    near [dict get $result low_steps] 1.0
-} -result 1
-
-test branch_b_dead {a dead branch B fails} -body {
-    linearity::judge [linearity::branches [rows_of_two [sweep {}] [lrepeat 128 1e-9]]]
+test branch_c_dead {a dead branch C fails} -body {
+    judge_three [sweep {}] [sweep {}] [lrepeat 128 1e-9]
 } -returnCodes error -match glob -result {*circuit is dead*}
 
-test branch_missing {a row without branch B fails} -body {
-    table::read [file join $cases branches_missing.txt] {code current_a current_b}
-} -returnCodes error -match glob -result {*2 fields, not 3*}
+test branch_no_sweep {no branch at all fails} -body {
+    linearity::judge [dict create]
+} -returnCodes error -match glob -result {no branch*}
 
-test branch_garbled {a garbled branch B reading fails} -body {
-    table::read [file join $cases branches_garbled.txt] {code current_a current_b}
-} -returnCodes error -match glob -result {*not a number*}
+test branch_c_short {rows without branch C's current fail} -body {
+    set rows [lmap row [rows_of_three [sweep {}] [sweep {}] [sweep {}]] {lrange $row 0 2}]
+    linearity::branches $rows {a b c}
+} -returnCodes error -match glob -result {*does not hold a code and 3 currents}
+
+test branch_missing {a row without branch C fails} -body {
+    table::read [file join $cases branches_missing.txt] {code current_a current_b current_c}
+} -returnCodes error -match glob -result {*3 fields, not 4*}
+
+test branch_garbled {a garbled branch C reading fails} -body {
+    table::read [file join $cases branches_garbled.txt] {code current_a current_b current_c}
+} -returnCodes error -match glob -result {*'l.0e-7' is not a number*}
+
+test two_branch_file {a table of branches A and B alone fails} -body {
+    table::read [file join $cases branches_two.txt] {code current_a current_b current_c}
+} -returnCodes error -match glob -result {*header*}
 
 test one_branch_file {a table of branch A alone fails} -body {
-    table::read [file join $cases codes_garbled.txt] {code current_a current_b}
+    table::read [file join $cases codes_garbled.txt] {code current_a current_b current_c}
 } -returnCodes error -match glob -result {*header*}
+
+# The whole script on a run folder of its own
+proc run_with {text} {
+    set folder [makeDirectory linearity_run]
+    set stream [open [file join $folder codes.txt] w]
+    puts -nonewline $stream $text
+    close $stream
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    try {
+        exec tclsh [file join $::root meas linearity.tcl] 2>@1
+    } finally {
+        unset -nocomplain ::env(SIGNOFF_DIR)
+        array set ::env $saved
+        removeDirectory linearity_run
+    }
+}
+
+proc table_text {a b c} {
+    set text "code current_a current_b current_c\n"
+    foreach row [rows_of_three $a $b $c] {
+        append text [join $row " "] "\n"
+    }
+    return $text
+}
+
+test whole_script {the script prints the worst branch's figures and names it} -body {
+    set output [run_with [table_text [sweep {40 -0.3}] [sweep {90 0.6}] [sweep {3 0.2}]]]
+    list [regexp -line {^dnl_lsb = 0\.6000$} $output] [regexp -line {^inl_lsb = 0\.6000$} $output] \
+        [regexp -line {^low_step_error_lsb = 0\.2000$} $output] \
+        [regexp -line {^worst branch: dnl B, inl B, low steps C$} $output] \
+        [regexp -line {^inl_a_lsb = 0\.3000$} $output] [regexp -line {^lsb_c_na = 50\.000$} $output]
+} -result {1 1 1 1 1 1}
+
+test whole_script_two_columns {a run folder with branches A and B alone fails} -body {
+    set text "code current_a current_b\n"
+    foreach row [rows_of_three [sweep {}] [sweep {}] [sweep {}]] {
+        append text [join [lrange $row 0 2] " "] "\n"
+    }
+    run_with $text
+} -returnCodes error -match glob -result {*header is 'code current_a current_b'*}
+
+test whole_script_garbled {a run folder with a garbled branch C reading fails} -body {
+    set currents [sweep {}]
+    lset currents 90 4.5e-6x
+    run_with [table_text [sweep {}] [sweep {}] $currents]
+} -returnCodes error -match glob -result {*line 92: '4.5e-6x' is not a number*}
+
+test whole_script_nan {a run folder with a NaN reading on branch C fails} -body {
+    set currents [sweep {}]
+    lset currents 90 nan
+    run_with [table_text [sweep {}] [sweep {}] $currents]
+} -returnCodes error -match glob -result {*code 90 reads 'nan', not a current*}
+
+test infinite_reading {an infinite reading fails} -body {
+    set rows [rows_of [sweep {}]]
+    lset rows 12 1 -inf
+    linearity::currents $rows
+} -returnCodes error -match glob -result {code 12 reads '-inf', not a current}
+
+test whole_script_no_table {a run folder without its table fails} -body {
+    set folder [makeDirectory linearity_empty]
+    set ::env(SIGNOFF_DIR) $folder
+    try {
+        exec tclsh [file join $::root meas linearity.tcl] 2>@1
+    } finally {
+        unset -nocomplain ::env(SIGNOFF_DIR)
+        removeDirectory linearity_empty
+    }
+} -returnCodes error -match glob -result {*no table at*}
 
 # Faults in the input
 test dead_circuit {a sweep with no full scale fails} -body {
