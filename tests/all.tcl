@@ -5,8 +5,9 @@
 package require tcltest 2
 
 set here [file dirname [file normalize [info script]]]
-tcltest::configure -testdir [file join $here meas] -tmpdir [file join $here .. build tests] -singleproc 1
-file mkdir [file join $here .. build tests]
+source [file join $here scratch.tcl]
+tcltest::configure -testdir [file join $here meas] -singleproc 1
+scratch::open
 
 # The tally runs over every file, so its last reading is the whole count.
 set passed 0
@@ -17,5 +18,6 @@ proc tcltest::cleanupTestsHook {} {
     set ::failed $numTests(Failed)
 }
 tcltest::runAllTests
+scratch::close
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

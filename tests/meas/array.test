@@ -6,6 +6,8 @@ package require tcltest 2
 namespace import tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tests scratch.tcl]
+scratch::open
 source [file join $root meas array.tcl]
 set cases [file join $root tests cases]
 
@@ -98,3 +100,4 @@ test missing_table {no table fails} -body {
 } -returnCodes error -match glob -result {*no table at*}
 
 cleanupTests
+scratch::close

@@ -6,6 +6,8 @@ package require tcltest 2
 namespace import tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tests scratch.tcl]
+scratch::open
 source [file join $root meas linearity.tcl]
 set cases [file join $root tests cases]
 
@@ -340,3 +342,4 @@ test no_run_folder {a post script outside a run fails} -setup {
 } -returnCodes error -match glob -result {*SIGNOFF_DIR*}
 
 cleanupTests
+scratch::close

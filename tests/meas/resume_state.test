@@ -6,6 +6,8 @@ package require tcltest 2
 namespace import tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tests scratch.tcl]
+scratch::open
 source [file join $root bench resume_state.tcl]
 set cases [file join $root tests cases resume]
 set output [file join [temporaryDirectory] resumed.sp]
@@ -47,4 +49,6 @@ test garbled_parameter {a parameter without a value fails} -body {
     resume_state [file join $cases deck.sp] [file join $cases state.txt] $output {code}
 } -returnCodes error -match glob -result {*not NAME=VALUE}
 
+file delete -- $output
 cleanupTests
+scratch::close
