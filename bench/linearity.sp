@@ -45,9 +45,9 @@ tran 1u 30u
 let powered_a = -i(vloada)
 meas tran powered_fs_a find powered_a at=29.9e-6
 set powered = "$&powered_fs_a"
-wrnodev live_state.txt
-shell tclsh $ROOT/bench/resume_state.tcl run.sp live_state.txt sweep_deck.sp code=127 trim_code=$trim_code supply_dc=$vsup
-source sweep_deck.sp
+set restart_name = sweep
+set restart_params = "code=127 trim_code=$trim_code supply_dc=$vsup"
+source $ROOT/bench/restart.spice
 
 * -----------------------------------------------------------------------------
 * Code sweep from the saved state

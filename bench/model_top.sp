@@ -27,9 +27,9 @@ tran 1u 30u
 let powered_a = -i(vloada)
 meas tran powered_fs find powered_a at=29.9e-6
 set powered = "$&powered_fs"
-wrnodev live_state.txt
-shell tclsh $ROOT/bench/resume_state.tcl run.sp live_state.txt codes_deck.sp code=127 trim_code=$trim_code supply_dc=$vsup
-source codes_deck.sp
+set restart_name = codes
+set restart_params = "code=127 trim_code=$trim_code supply_dc=$vsup"
+source $ROOT/bench/restart.spice
 
 * -----------------------------------------------------------------------------
 * Codes from the saved state

@@ -31,9 +31,9 @@ foreach code 127 1
   alterparam supply_dc = 0
   reset
   tran 1u 40u
-  wrnodev live_state.txt
-  shell tclsh $ROOT/bench/resume_state.tcl run.sp live_state.txt ac_deck.sp code=$code trim_code=$trim_code supply_dc=$vsup
-  source ac_deck.sp
+  set restart_name = ac
+  set restart_params = "code=$code trim_code=$trim_code supply_dc=$vsup"
+  source $ROOT/bench/restart.spice
 
   alter @vinject[acmag] = 1
   ac dec 40 1 100meg

@@ -14,6 +14,9 @@
 
 .control
 set num_threads=1
+
+* The restart script is read at run time, where no project path is filled in.
+set project_root = "$ROOT"
 option temp = 27
 
 * power-up at trim code 0
@@ -23,9 +26,9 @@ tran 1u 20u
 let supply = v(VDD)
 meas tran supply_level find supply at=19.9e-6
 set vsup = "$&supply_level"
-wrnodev trim_state.txt
-shell tclsh $ROOT/bench/resume_state.tcl run.sp trim_state.txt trim_deck.sp trim_code=0 supply_dc=$vsup
-source trim_deck.sp
+set restart_name = trim
+set restart_params = "trim_code=0 supply_dc=$vsup"
+source $ROOT/bench/restart.spice
 
 * the 16 codes from the saved state
 option temp = 27

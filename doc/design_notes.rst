@@ -149,7 +149,7 @@ at the slow corner, and in a sweep of the code they fail now and then at
 every corner. Where a bench needs an operating point, or looser time-step
 settings than a supply ramp allows, it writes the state at the end of a
 power-up transient with wrnodev and loads its own deck again with every
-node voltage as a nodeset and the supply flat (bench/resume_state.tcl); the
+node voltage as a nodeset and the supply flat (bench/restart.spice); the
 operating point then converges at once and keeps the run's mismatch. The
 stability bench does this for its AC analysis, the trim search for its 16
 windows, and the linearity bench for its sweep of the 128 codes.

@@ -28,9 +28,9 @@ tran 1u 30u
 let powered = -i(vloada)
 meas tran powered_fs find powered at=29.9e-6
 set powered = "$&powered_fs"
-wrnodev noise_state.txt
-shell tclsh $ROOT/bench/resume_state.tcl run.sp noise_state.txt noise_deck.sp code=127 trim_code=$trim_code supply_dc=$vsup
-source noise_deck.sp
+set restart_name = noise
+set restart_params = "code=127 trim_code=$trim_code supply_dc=$vsup"
+source $ROOT/bench/restart.spice
 
 * -----------------------------------------------------------------------------
 * Operating point and noise
