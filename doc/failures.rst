@@ -273,6 +273,39 @@ that failed, its cause and the fix that went into the design.
    the 10 MHz record judges each state against the full scale read 5 us
    after the last edge, once the output has settled, and prints its errors.
 
+4.11 Model bench on the three-branch mirror
+   At tt on commit 30da2c8 the model bench stopped in its block run with
+   "Too few parameters for subcircuit type output_mirror", because its block
+   deck instantiates the mirror without BRC, the port of branch C. The
+   whole-circuit run ahead of it finished. The block deck is to be brought
+   to three branches together with the model's gain_c, and until then the
+   model rows give no figure.
+
+4.12 NaN and infinite readings taken as numbers
+   A test of the linearity script with a reading of nan on branch C stopped
+   inside the script's arithmetic without naming the reading, and a reading
+   of inf came out as dnl_lsb = inf, because Tcl's ``string is double``
+   accepts both. Fix: every current of the sweep must be finite, and the
+   script names the code that is not.
+
+4.13 Test files left in the working folder
+   The restart test wrote resumed.sp into tcltest's temporary directory,
+   which is the working folder when a test file runs alone and build/tests
+   under tests/all.tcl, where it stayed. Fix: tests/all.tcl and every test
+   file that writes open a folder of their own under the system's temporary
+   folder (tests/scratch.tcl) and remove it after cleanupTests.
+
+4.14 Pad leakage with two open pins
+   In the testmode_open record at fast and 85 C (tt and fast runs of
+   1e1407b, extracted array), the pad read 35.8 nA (0.367 %) above the
+   selected branch, the same for A, B and C, over the 30 nA budgeted for
+   leakage into the pad though within the row's 2 %. Each open pin falls to
+   0.12 mV, so the off test gates of both unselected branches hold the
+   tester's 0.6 V, and two such gates leak about twice what one did
+   (17.9 nA with one open pin in the records run of the datasheet). At tt
+   the record read 8.7 nA (0.096 %) at 85 C. The circuit is unchanged, and
+   a tester that leaves the other pins open reads up to 0.37 % high.
+
 5. Unit array
 =============
 
