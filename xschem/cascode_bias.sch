@@ -61,37 +61,31 @@ C {lab_pin.sym} 20 390 0 1 {name=l25 lab=yb1}
 C {lab_pin.sym} -20 420 0 0 {name=l26 lab=VBNC}
 C {lab_pin.sym} 20 450 0 1 {name=l27 lab=yb2}
 C {lab_pin.sym} 20 420 0 1 {name=l28 lab=VSS}
-T {segment 2 of 7} 40 410 0 0 0.2 0.2 {}
+T {segment 2 of 6} 40 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M8 l=0.18u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l29 lab=yb2}
 C {lab_pin.sym} -20 500 0 0 {name=l30 lab=VBNC}
 C {lab_pin.sym} 20 530 0 1 {name=l31 lab=yb3}
 C {lab_pin.sym} 20 500 0 1 {name=l32 lab=VSS}
-T {segment 3 of 7} 40 490 0 0 0.2 0.2 {}
+T {segment 3 of 6} 40 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 580 0 0 {name=M9 l=0.18u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 1 {name=l33 lab=yb3}
 C {lab_pin.sym} -20 580 0 0 {name=l34 lab=VBNC}
 C {lab_pin.sym} 20 610 0 1 {name=l35 lab=yb4}
 C {lab_pin.sym} 20 580 0 1 {name=l36 lab=VSS}
-T {segment 4 of 7} 40 570 0 0 0.2 0.2 {}
+T {segment 4 of 6} 40 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=M10 l=0.18u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l37 lab=yb4}
 C {lab_pin.sym} -20 660 0 0 {name=l38 lab=VBNC}
 C {lab_pin.sym} 20 690 0 1 {name=l39 lab=yb5}
 C {lab_pin.sym} 20 660 0 1 {name=l40 lab=VSS}
-T {segment 5 of 7} 40 650 0 0 0.2 0.2 {}
+T {segment 5 of 6} 40 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 740 0 0 {name=M11 l=0.18u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 710 0 1 {name=l41 lab=yb5}
 C {lab_pin.sym} -20 740 0 0 {name=l42 lab=VBNC}
-C {lab_pin.sym} 20 770 0 1 {name=l43 lab=yb6}
+C {lab_pin.sym} 20 770 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 20 740 0 1 {name=l44 lab=VSS}
-T {segment 6 of 7} 40 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 820 0 0 {name=M12 l=0.18u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 790 0 1 {name=l45 lab=yb6}
-C {lab_pin.sym} -20 820 0 0 {name=l46 lab=VBNC}
-C {lab_pin.sym} 20 850 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 20 820 0 1 {name=l48 lab=VSS}
-T {segment 7 of 7} 40 810 0 0 0.2 0.2 {}
+T {segment 6 of 6} 40 730 0 0 0.2 0.2 {}
 T {VSUM: same stack, wider bottom
 ----------------------------------} 450 160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 260 0 0 {name=M13 l=0.5u w=0.425u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -16,7 +16,7 @@ C {iopin.sym} -400 -60 0 0 {name=p6 lab=IBOTA}
 C {iopin.sym} -400 -40 0 0 {name=p7 lab=BRA}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=BRB}
 C {iopin.sym} -400 0 0 0 {name=p9 lab=BRC}
-T {Mirror: input and branches A, B
+T {Mirror: input and branches A, B, C
 -----------------------------------} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=54u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=SUM}
@@ -24,192 +24,144 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBNC}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=nin}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {input cascode, IC 0.1 at 8.7 uA} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M2 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M2 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=l5 lab=nin}
 C {lab_pin.sym} -20 120 0 0 {name=l6 lab=ng}
 C {lab_pin.sym} 20 150 0 1 {name=l7 lab=nins1}
 C {lab_pin.sym} 20 120 0 1 {name=l8 lab=VSS}
-T {input source, WL 31 um2 for INL} 40 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input source, WL 63 um2 for INL} 40 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l9 lab=nins1}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=ng}
 C {lab_pin.sym} 20 230 0 1 {name=l11 lab=nins2}
 C {lab_pin.sym} 20 200 0 1 {name=l12 lab=VSS}
-T {segment 2 of 7} 40 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M4 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {segment 2 of 5} 40 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M4 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 1 {name=l13 lab=nins2}
 C {lab_pin.sym} -20 280 0 0 {name=l14 lab=ng}
 C {lab_pin.sym} 20 310 0 1 {name=l15 lab=nins3}
 C {lab_pin.sym} 20 280 0 1 {name=l16 lab=VSS}
-T {segment 3 of 7} 40 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M5 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {segment 3 of 5} 40 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M5 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l17 lab=nins3}
 C {lab_pin.sym} -20 360 0 0 {name=l18 lab=ng}
 C {lab_pin.sym} 20 390 0 1 {name=l19 lab=nins4}
 C {lab_pin.sym} 20 360 0 1 {name=l20 lab=VSS}
-T {segment 4 of 7} 40 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M6 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {segment 4 of 5} 40 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M6 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l21 lab=nins4}
 C {lab_pin.sym} -20 440 0 0 {name=l22 lab=ng}
-C {lab_pin.sym} 20 470 0 1 {name=l23 lab=nins5}
+C {lab_pin.sym} 20 470 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 440 0 1 {name=l24 lab=VSS}
-T {segment 5 of 7} 40 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M7 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 1 {name=l25 lab=nins5}
-C {lab_pin.sym} -20 520 0 0 {name=l26 lab=ng}
-C {lab_pin.sym} 20 550 0 1 {name=l27 lab=nins6}
-C {lab_pin.sym} 20 520 0 1 {name=l28 lab=VSS}
-T {segment 6 of 7} 40 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M8 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l29 lab=nins6}
-C {lab_pin.sym} -20 600 0 0 {name=l30 lab=ng}
-C {lab_pin.sym} 20 630 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 20 600 0 1 {name=l32 lab=VSS}
-T {segment 7 of 7} 40 590 0 0 0.2 0.2 {}
+T {segment 5 of 5} 40 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 0 0 0 {name=M9 l=0.5u w=54u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 -30 0 1 {name=l33 lab=BRA}
 C {lab_pin.sym} 430 0 0 0 {name=l34 lab=VBNC}
 C {lab_pin.sym} 470 30 0 1 {name=l35 lab=na}
 C {lab_pin.sym} 470 0 0 1 {name=l36 lab=VSS}
 T {branch A cascode, IC 0.1 at 8.7 uA} 490 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 120 0 0 {name=M10 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 120 0 0 {name=M10 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 90 0 1 {name=l37 lab=na}
 C {lab_pin.sym} 430 120 0 0 {name=l38 lab=ng}
 C {lab_pin.sym} 470 150 0 1 {name=l39 lab=nas1}
 C {lab_pin.sym} 470 120 0 1 {name=l40 lab=VSS}
-T {branch A source, WL 31 um2 for INL} 490 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 200 0 0 {name=M11 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {branch A source, WL 63 um2 for INL} 490 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 200 0 0 {name=M11 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 170 0 1 {name=l41 lab=nas1}
 C {lab_pin.sym} 430 200 0 0 {name=l42 lab=ng}
 C {lab_pin.sym} 470 230 0 1 {name=l43 lab=nas2}
 C {lab_pin.sym} 470 200 0 1 {name=l44 lab=VSS}
-T {segment 2 of 7} 490 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 280 0 0 {name=M12 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {segment 2 of 5} 490 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 280 0 0 {name=M12 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 250 0 1 {name=l45 lab=nas2}
 C {lab_pin.sym} 430 280 0 0 {name=l46 lab=ng}
 C {lab_pin.sym} 470 310 0 1 {name=l47 lab=nas3}
 C {lab_pin.sym} 470 280 0 1 {name=l48 lab=VSS}
-T {segment 3 of 7} 490 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 360 0 0 {name=M13 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {segment 3 of 5} 490 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 360 0 0 {name=M13 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 330 0 1 {name=l49 lab=nas3}
 C {lab_pin.sym} 430 360 0 0 {name=l50 lab=ng}
 C {lab_pin.sym} 470 390 0 1 {name=l51 lab=nas4}
 C {lab_pin.sym} 470 360 0 1 {name=l52 lab=VSS}
-T {segment 4 of 7} 490 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 440 0 0 {name=M14 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {segment 4 of 5} 490 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 440 0 0 {name=M14 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 410 0 1 {name=l53 lab=nas4}
 C {lab_pin.sym} 430 440 0 0 {name=l54 lab=ng}
-C {lab_pin.sym} 470 470 0 1 {name=l55 lab=nas5}
+C {lab_pin.sym} 470 470 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 470 440 0 1 {name=l56 lab=VSS}
-T {segment 5 of 7} 490 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 520 0 0 {name=M15 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 490 0 1 {name=l57 lab=nas5}
-C {lab_pin.sym} 430 520 0 0 {name=l58 lab=ng}
-C {lab_pin.sym} 470 550 0 1 {name=l59 lab=nas6}
-C {lab_pin.sym} 470 520 0 1 {name=l60 lab=VSS}
-T {segment 6 of 7} 490 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 600 0 0 {name=M16 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 570 0 1 {name=l61 lab=nas6}
-C {lab_pin.sym} 430 600 0 0 {name=l62 lab=ng}
-C {lab_pin.sym} 470 630 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 470 600 0 1 {name=l64 lab=VSS}
-T {segment 7 of 7} 490 590 0 0 0.2 0.2 {}
+T {segment 5 of 5} 490 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M17 l=0.5u w=54u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l65 lab=BRB}
 C {lab_pin.sym} 880 0 0 0 {name=l66 lab=VBNC}
 C {lab_pin.sym} 920 30 0 1 {name=l67 lab=nb}
 C {lab_pin.sym} 920 0 0 1 {name=l68 lab=VSS}
 T {branch B cascode, IC 0.1 at 8.7 uA} 940 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=M18 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=M18 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 90 0 1 {name=l69 lab=nb}
 C {lab_pin.sym} 880 120 0 0 {name=l70 lab=ng}
 C {lab_pin.sym} 920 150 0 1 {name=l71 lab=nbs1}
 C {lab_pin.sym} 920 120 0 1 {name=l72 lab=VSS}
-T {branch B source, WL 31 um2 for INL} 940 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M19 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {branch B source, WL 63 um2 for INL} 940 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M19 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l73 lab=nbs1}
 C {lab_pin.sym} 880 200 0 0 {name=l74 lab=ng}
 C {lab_pin.sym} 920 230 0 1 {name=l75 lab=nbs2}
 C {lab_pin.sym} 920 200 0 1 {name=l76 lab=VSS}
-T {segment 2 of 7} 940 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 280 0 0 {name=M20 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {segment 2 of 5} 940 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 280 0 0 {name=M20 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 250 0 1 {name=l77 lab=nbs2}
 C {lab_pin.sym} 880 280 0 0 {name=l78 lab=ng}
 C {lab_pin.sym} 920 310 0 1 {name=l79 lab=nbs3}
 C {lab_pin.sym} 920 280 0 1 {name=l80 lab=VSS}
-T {segment 3 of 7} 940 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 360 0 0 {name=M21 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {segment 3 of 5} 940 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 360 0 0 {name=M21 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 330 0 1 {name=l81 lab=nbs3}
 C {lab_pin.sym} 880 360 0 0 {name=l82 lab=ng}
 C {lab_pin.sym} 920 390 0 1 {name=l83 lab=nbs4}
 C {lab_pin.sym} 920 360 0 1 {name=l84 lab=VSS}
-T {segment 4 of 7} 940 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 440 0 0 {name=M22 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {segment 4 of 5} 940 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 440 0 0 {name=M22 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 410 0 1 {name=l85 lab=nbs4}
 C {lab_pin.sym} 880 440 0 0 {name=l86 lab=ng}
-C {lab_pin.sym} 920 470 0 1 {name=l87 lab=nbs5}
+C {lab_pin.sym} 920 470 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 920 440 0 1 {name=l88 lab=VSS}
-T {segment 5 of 7} 940 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 520 0 0 {name=M23 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 490 0 1 {name=l89 lab=nbs5}
-C {lab_pin.sym} 880 520 0 0 {name=l90 lab=ng}
-C {lab_pin.sym} 920 550 0 1 {name=l91 lab=nbs6}
-C {lab_pin.sym} 920 520 0 1 {name=l92 lab=VSS}
-T {segment 6 of 7} 940 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M24 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 570 0 1 {name=l93 lab=nbs6}
-C {lab_pin.sym} 880 600 0 0 {name=l94 lab=ng}
-C {lab_pin.sym} 920 630 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 920 600 0 1 {name=l96 lab=VSS}
-T {segment 7 of 7} 940 590 0 0 0.2 0.2 {}
+T {segment 5 of 5} 940 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 0 0 0 {name=M57 l=0.5u w=54u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 -30 0 1 {name=l1065 lab=BRC}
 C {lab_pin.sym} 1330 0 0 0 {name=l1066 lab=VBNC}
 C {lab_pin.sym} 1370 30 0 1 {name=l1067 lab=nc}
 C {lab_pin.sym} 1370 0 0 1 {name=l1068 lab=VSS}
 T {branch C cascode, IC 0.1 at 8.7 uA} 1390 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 120 0 0 {name=M58 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 120 0 0 {name=M58 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 90 0 1 {name=l1069 lab=nc}
 C {lab_pin.sym} 1330 120 0 0 {name=l1070 lab=ng}
 C {lab_pin.sym} 1370 150 0 1 {name=l1071 lab=ncs1}
 C {lab_pin.sym} 1370 120 0 1 {name=l1072 lab=VSS}
-T {branch C source, WL 31 um2 for INL} 1390 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 200 0 0 {name=M59 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {branch C source, WL 63 um2 for INL} 1390 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 200 0 0 {name=M59 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 170 0 1 {name=l1073 lab=ncs1}
 C {lab_pin.sym} 1330 200 0 0 {name=l1074 lab=ng}
 C {lab_pin.sym} 1370 230 0 1 {name=l1075 lab=ncs2}
 C {lab_pin.sym} 1370 200 0 1 {name=l1076 lab=VSS}
-T {segment 2 of 7} 1390 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 280 0 0 {name=M60 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {segment 2 of 5} 1390 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 280 0 0 {name=M60 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 250 0 1 {name=l1077 lab=ncs2}
 C {lab_pin.sym} 1330 280 0 0 {name=l1078 lab=ng}
 C {lab_pin.sym} 1370 310 0 1 {name=l1079 lab=ncs3}
 C {lab_pin.sym} 1370 280 0 1 {name=l1080 lab=VSS}
-T {segment 3 of 7} 1390 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 360 0 0 {name=M61 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {segment 3 of 5} 1390 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 360 0 0 {name=M61 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 330 0 1 {name=l1081 lab=ncs3}
 C {lab_pin.sym} 1330 360 0 0 {name=l1082 lab=ng}
 C {lab_pin.sym} 1370 390 0 1 {name=l1083 lab=ncs4}
 C {lab_pin.sym} 1370 360 0 1 {name=l1084 lab=VSS}
-T {segment 4 of 7} 1390 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 440 0 0 {name=M62 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {segment 4 of 5} 1390 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 440 0 0 {name=M62 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 410 0 1 {name=l1085 lab=ncs4}
 C {lab_pin.sym} 1330 440 0 0 {name=l1086 lab=ng}
-C {lab_pin.sym} 1370 470 0 1 {name=l1087 lab=ncs5}
+C {lab_pin.sym} 1370 470 0 1 {name=l1087 lab=VSS}
 C {lab_pin.sym} 1370 440 0 1 {name=l1088 lab=VSS}
-T {segment 5 of 7} 1390 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 520 0 0 {name=M63 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1370 490 0 1 {name=l1089 lab=ncs5}
-C {lab_pin.sym} 1330 520 0 0 {name=l1090 lab=ng}
-C {lab_pin.sym} 1370 550 0 1 {name=l1091 lab=ncs6}
-C {lab_pin.sym} 1370 520 0 1 {name=l1092 lab=VSS}
-T {segment 6 of 7} 1390 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 600 0 0 {name=M64 l=0.18u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1370 570 0 1 {name=l1093 lab=ncs6}
-C {lab_pin.sym} 1330 600 0 0 {name=l1094 lab=ng}
-C {lab_pin.sym} 1370 630 0 1 {name=l1095 lab=VSS}
-C {lab_pin.sym} 1370 600 0 1 {name=l1096 lab=VSS}
-T {segment 7 of 7} 1390 590 0 0 0.2 0.2 {}
+T {segment 5 of 5} 1390 430 0 0 0.2 0.2 {}
 T {OTA: split tails, rhigh degeneration
 ----------------------------------------} 1400 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M25 l=1u w=0.5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
@@ -430,3 +382,73 @@ C {sg13g2_pr/rhigh.sym} 2000 900 0 0 {name=R3 w=0.5u l=1820u model=rhigh body=VS
 C {lab_pin.sym} 2000 870 0 1 {name=l231 lab=SUM}
 C {lab_pin.sym} 2000 930 0 1 {name=l232 lab=VSUM}
 T {5 Mohm: holds SUM at VSUM at code 0} 2030 890 0 0 0.2 0.2 {}
+T {Pedestal: keeps every stack at 3 LSB or more
+-----------------------------------} 2500 800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 900 0 0 {name=M65 l=4u w=0.5u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 870 0 1 {name=l5000 lab=VDD}
+C {lab_pin.sym} 2480 900 0 0 {name=l5001 lab=IBOTA}
+C {lab_pin.sym} 2520 930 0 1 {name=l5002 lab=SUM}
+C {lab_pin.sym} 2520 900 0 1 {name=l5003 lab=VDD}
+T {into the input, 160 nA} 2540 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 900 0 0 {name=M66 l=4u w=0.5u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 870 0 1 {name=l5004 lab=VDD}
+C {lab_pin.sym} 2780 900 0 0 {name=l5005 lab=IBOTA}
+C {lab_pin.sym} 2820 930 0 1 {name=l5006 lab=BRA}
+C {lab_pin.sym} 2820 900 0 1 {name=l5007 lab=VDD}
+T {returned at branch A, matches the input} 2840 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 900 0 0 {name=M67 l=4u w=0.5u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 870 0 1 {name=l5008 lab=VDD}
+C {lab_pin.sym} 3080 900 0 0 {name=l5009 lab=IBOTA}
+C {lab_pin.sym} 3120 930 0 1 {name=l5010 lab=BRB}
+C {lab_pin.sym} 3120 900 0 1 {name=l5011 lab=VDD}
+T {returned at branch B, matches the input} 3140 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 900 0 0 {name=M68 l=4u w=0.5u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 870 0 1 {name=l5012 lab=VDD}
+C {lab_pin.sym} 3380 900 0 0 {name=l5013 lab=IBOTA}
+C {lab_pin.sym} 3420 930 0 1 {name=l5014 lab=BRC}
+C {lab_pin.sym} 3420 900 0 1 {name=l5015 lab=VDD}
+T {returned at branch C, matches the input} 3440 940 0 0 0.2 0.2 {}
+T {SUM clamp: returns the input stack's excess as a pull-down
+-----------------------------------} 2500 1150 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1250 0 0 {name=M69 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 1220 0 1 {name=l6000 lab=VDD}
+C {lab_pin.sym} 2480 1250 0 0 {name=l6001 lab=IBOTA}
+C {lab_pin.sym} 2520 1280 0 1 {name=l6002 lab=vcl}
+C {lab_pin.sym} 2520 1250 0 1 {name=l6003 lab=VDD}
+T {replica feed, 10 nA} 2540 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1400 0 0 {name=M70 l=1u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 1370 0 1 {name=l6004 lab=vcl}
+C {lab_pin.sym} 2480 1400 0 0 {name=l6005 lab=vcl}
+C {lab_pin.sym} 2520 1430 0 1 {name=l6006 lab=VSUM}
+C {lab_pin.sym} 2520 1400 0 1 {name=l6007 lab=VSS}
+T {replica on VSUM: sets the clamp 8x weaker} 2540 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1400 0 0 {name=M71 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 1370 0 1 {name=l6008 lab=kk}
+C {lab_pin.sym} 2780 1400 0 0 {name=l6009 lab=vcl}
+C {lab_pin.sym} 2820 1430 0 1 {name=l6010 lab=SUM}
+C {lab_pin.sym} 2820 1400 0 1 {name=l6011 lab=VSS}
+T {clamp: on when SUM falls 60 mV below VSUM} 2840 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1250 0 0 {name=M72 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1220 0 1 {name=l6012 lab=VDD}
+C {lab_pin.sym} 2780 1250 0 0 {name=l6013 lab=kk}
+C {lab_pin.sym} 2820 1280 0 1 {name=l6014 lab=kk}
+C {lab_pin.sym} 2820 1250 0 1 {name=l6015 lab=VDD}
+T {clamp current sense} 2840 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 1250 0 0 {name=M73 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 1220 0 1 {name=l6016 lab=VDD}
+C {lab_pin.sym} 3080 1250 0 0 {name=l6017 lab=kk}
+C {lab_pin.sym} 3120 1280 0 1 {name=l6018 lab=kd}
+C {lab_pin.sym} 3120 1250 0 1 {name=l6019 lab=VDD}
+T {copy} 3140 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1400 0 0 {name=M74 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 1370 0 1 {name=l6020 lab=kd}
+C {lab_pin.sym} 3080 1400 0 0 {name=l6021 lab=kd}
+C {lab_pin.sym} 3120 1430 0 1 {name=l6022 lab=VSS}
+C {lab_pin.sym} 3120 1400 0 1 {name=l6023 lab=VSS}
+T {diode} 3140 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1400 0 0 {name=M75 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 1370 0 1 {name=l6024 lab=ng}
+C {lab_pin.sym} 3380 1400 0 0 {name=l6025 lab=kd}
+C {lab_pin.sym} 3420 1430 0 1 {name=l6026 lab=VSS}
+C {lab_pin.sym} 3420 1400 0 1 {name=l6027 lab=VSS}
+T {pulls ng down by the clamp current} 3440 1440 0 0 0.2 0.2 {}

@@ -189,13 +189,13 @@ C {lab_pin.sym} 2120 -170 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 -200 0 1 {name=l112 sig_type=std_logic lab=VSS}
 T {inverter} 2190 -210 0 0 0.2 0.2 {}
 T {branch A} 0 290 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNNA l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNNA l=0.2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l113 sig_type=std_logic lab=IOUTA}
 C {lab_pin.sym} -20 400 0 0 {name=l114 sig_type=std_logic lab=NORMA}
 C {lab_pin.sym} 20 430 0 1 {name=l115 sig_type=std_logic lab=BRA}
 C {lab_pin.sym} 20 400 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {normal gate, under 1 kohm at 0.3 V} 90 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 550 0 0 {name=MPNA l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {normal gate, 0.5 kohm at 0.3 V} 90 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 550 0 0 {name=MPNA l=0.2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 520 0 1 {name=l117 sig_type=std_logic lab=BRA}
 C {lab_pin.sym} -20 550 0 0 {name=l118 sig_type=std_logic lab=TESTA}
 C {lab_pin.sym} 20 580 0 1 {name=l119 sig_type=std_logic lab=IOUTA}
@@ -214,13 +214,13 @@ C {lab_pin.sym} 320 580 0 1 {name=l127 sig_type=std_logic lab=PAD}
 C {lab_pin.sym} 320 550 0 1 {name=l128 sig_type=std_logic lab=VDD}
 T {test gate} 390 540 0 0 0.2 0.2 {}
 T {branch B} 900 290 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MNNB l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MNNB l=0.2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=l129 sig_type=std_logic lab=IOUTB}
 C {lab_pin.sym} 880 400 0 0 {name=l130 sig_type=std_logic lab=NORMB}
 C {lab_pin.sym} 920 430 0 1 {name=l131 sig_type=std_logic lab=BRB}
 C {lab_pin.sym} 920 400 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {normal gate, under 1 kohm at 0.3 V} 990 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 550 0 0 {name=MPNB l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {normal gate, 0.5 kohm at 0.3 V} 990 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 550 0 0 {name=MPNB l=0.2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 520 0 1 {name=l133 sig_type=std_logic lab=BRB}
 C {lab_pin.sym} 880 550 0 0 {name=l134 sig_type=std_logic lab=TESTB}
 C {lab_pin.sym} 920 580 0 1 {name=l135 sig_type=std_logic lab=IOUTB}
@@ -239,13 +239,13 @@ C {lab_pin.sym} 1220 580 0 1 {name=l143 sig_type=std_logic lab=PAD}
 C {lab_pin.sym} 1220 550 0 1 {name=l144 sig_type=std_logic lab=VDD}
 T {test gate} 1290 540 0 0 0.2 0.2 {}
 T {branch C} 1800 290 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MNNC l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MNNC l=0.2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=l145 sig_type=std_logic lab=IOUTC}
 C {lab_pin.sym} 1780 400 0 0 {name=l146 sig_type=std_logic lab=NORMC}
 C {lab_pin.sym} 1820 430 0 1 {name=l147 sig_type=std_logic lab=BRC}
 C {lab_pin.sym} 1820 400 0 1 {name=l148 sig_type=std_logic lab=VSS}
-T {normal gate, under 1 kohm at 0.3 V} 1890 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 550 0 0 {name=MPNC l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {normal gate, 0.5 kohm at 0.3 V} 1890 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 550 0 0 {name=MPNC l=0.2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 520 0 1 {name=l149 sig_type=std_logic lab=BRC}
 C {lab_pin.sym} 1780 550 0 0 {name=l150 sig_type=std_logic lab=TESTC}
 C {lab_pin.sym} 1820 580 0 1 {name=l151 sig_type=std_logic lab=IOUTC}
