@@ -446,9 +446,9 @@ C {lab_pin.sym} 3080 1400 0 0 {name=l6021 lab=kd}
 C {lab_pin.sym} 3120 1430 0 1 {name=l6022 lab=VSS}
 C {lab_pin.sym} 3120 1400 0 1 {name=l6023 lab=VSS}
 T {diode} 3140 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1400 0 0 {name=M75 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1400 0 0 {name=M75 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 1370 0 1 {name=l6024 lab=ng}
 C {lab_pin.sym} 3380 1400 0 0 {name=l6025 lab=kd}
 C {lab_pin.sym} 3420 1430 0 1 {name=l6026 lab=VSS}
 C {lab_pin.sym} 3420 1400 0 1 {name=l6027 lab=VSS}
-T {pulls ng down by the clamp current} 3440 1440 0 0 0.2 0.2 {}
+T {pulls ng down by half the clamp current} 3440 1440 0 0 0.2 0.2 {}
