@@ -315,6 +315,55 @@ that failed, its cause and the fix that went into the design.
    the record read 8.7 nA (0.096 %) at 85 C. The circuit is unchanged, and
    a tester that leaves the other pins open reads up to 0.37 % high.
 
+4.15 NaN after a diverged step in the supply ramp
+   Slow sample 4 of an earlier state of the output mirror (ss, 1.08 V,
+   -20 C, seed 4) stopped the trim search's power-up at 8.94 us with
+   "timestep too small", naming the pad's ESD diode, with every node NaN.
+   To find the source, a library preloaded into ngspice wrapped the
+   evaluation of every OSDI model, tested its inputs, residuals and
+   Jacobian for NaN and infinity, and enabled the invalid-operation trap
+   inside it. The step from 8.94 to 9.12 us (0.175 us) did not converge.
+   From its fifth Newton iteration the internal nodes of the VBNC stack in
+   the cascode bias (eight NMOS in series, gate at 0.32 V, VDD at 0.97 V)
+   swung to -0.7 V and then to -24 V, and from there every node of the
+   output mirror followed, up to 6.7e5 V after 92 iterations. In iteration
+   93 the PSP model of the mirror's PMOS XM28 took the square root of a
+   negative number with its source at 4.3e8 V, and nine other PSP
+   instances returned NaN in the same load. No model gave NaN or trapped
+   at any earlier point of the step. ngspice then cut the step down to
+   5e-19 s, but every retry began with NaN at the models' terminals, so
+   none could converge, and the diode is only the device that the message
+   names. PSP gives NaN only far outside any real bias, and the fault is
+   the diverged step. The present cascode bias has the same kind of stack
+   (seven NMOS for VBNC, eight for VSUM).
+
+   The step was so long because the step holder of the harness holds
+   nothing. A pulse source reads a pulse width of 0 as the whole run, so
+   the holder sets a breakpoint at 0.1 us and none after it, and every
+   power-up has taken steps up to a fiftieth of its length (0.4 us in the
+   trim search, 0.6 us in the linearity bench), not the 0.1 us of 4.4 and
+   6.2. A step limit of 0.01 us, rshunt of 1e10 and abstol of 1e-13 each
+   let the run pass, and maxord 2 and itl4 of 100 did not.
+
+   Two repairs were run. A holder of ``pulse(0 0 0 100n 100n 100n 300n 34)``,
+   whose rise, width and fall each end on a breakpoint, sets one every
+   0.1 us up to 10.2 us. A step limit of 0.1 us on the power-up
+   transients (``tran 1u 20u 0 0.1u``) does the same without a source. With
+   either, the failing run finished with trim code 15, and its 128
+   readings on both branches agreed within 0.1 nA (0.003 LSB). On the
+   present design (slow samples 1 and 2, linearity bench) both read the
+   same DNL, INL and low-code steps as the harness as it stands, to the
+   four decimals printed. The holder added about 30 % to a run (124 s to
+   157 s and 125 s to 166 s), because it is carried into the restarted
+   decks and cuts the steps of their first 10 us as well, while the step
+   limit added at most 7 s. The step limit on every power-up transient is
+   the repair to take, and it is not yet applied.
+
+   The NaN of 4.7 did not recur on the present mirror. With 20 ns code
+   edges in the linearity bench, all 20 tt samples of the sign-off draw,
+   sample 7 included, finished (DNL 0.08 to 0.33 LSB, INL 0.16 to
+   0.44 LSB), so that case was not searched further.
+
 5. Unit array
 =============
 
