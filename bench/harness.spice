@@ -16,9 +16,11 @@
 vsupply VDD 0 dc {supply_dc} pwl(0 {supply_dc} 10u {vdd})
 
 * step holder: a source that drives nothing, with a breakpoint every 0.1 us
-* over the ramp (50 pulses of zero height), so that a transient with a
-* larger step limit still takes the ramp in steps of 0.1 us or less
-vramp_steps ramp_steps 0 pulse(0 0 0 100n 100n 0 200n 50)
+* over the ramp, so that a transient with a larger step limit still takes
+* the ramp in steps of 0.1 us or less. The pulse width must not be zero,
+* which ngspice reads as the whole run. A deck restarted with the supply
+* flat moves the pulses past its end.
+vramp_steps ramp_steps 0 pulse(0 0 {supply_dc > 0 ? 1 : 0} 100n 100n 100n 300n 34)
 rramp_steps ramp_steps 0 1meg
 
 * trim pins, each a gate on VDD behind 10 kohm; the select voltage is the code

@@ -356,8 +356,12 @@ that failed, its cause and the fix that went into the design.
    four decimals printed. The holder added about 30 % to a run (124 s to
    157 s and 125 s to 166 s), because it is carried into the restarted
    decks and cuts the steps of their first 10 us as well, while the step
-   limit added at most 7 s. The step limit on every power-up transient is
-   the repair to take, and it is not yet applied.
+   limit added at most 7 s. Fix: the holder, with its delay moved past
+   the end of the run in a deck restarted with the supply flat, so that
+   only a power-up carries its breakpoints. The swing bench at slow, which
+   stopped the same way at 8.90 us on the present mirror, then finished
+   with the same 0.915% as without the pad's ESD diodes, and no step of
+   its ramp exceeded 0.1 us.
 
    The NaN of 4.7 did not recur on the present mirror. With 20 ns code
    edges in the linearity bench, all 20 tt samples of the sign-off draw,
