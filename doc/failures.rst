@@ -196,8 +196,63 @@ that failed, its cause and the fix that went into the design.
    The mirror gate, the Miller capacitor and the OTA form a two-pole loop
    whose second pole falls with the gate capacitance, and at code 1 it is
    already set by the input device's 1.3 uS; doubling the gate area needs
-   the compensation redone, not scaled. The first cut's mirror is kept and
-   the row stays open with its best figure.
+   the compensation redone, not scaled. The gate drive of 3.13 to 3.16
+   replaced this mirror.
+
+3.13 Source follower in front of the mirror gate
+   A follower (four NMOS segments of 4 / 0.18 um) between a symmetrical
+   OTA with a near rail-to-rail output and the four 63 um2 stacks was
+   built and run as a block, with the real switches and a behavioural
+   array on SUM, at slow, tt, fast and slow with bcs passives. Its
+   headroom held: the OTA output stood at 0.92 V at slow and full scale,
+   under a ceiling near 0.98 V. The loop did not. With the Miller
+   capacitor from SUM to the OTA output, the follower sits inside the
+   Miller loop, whose local crossover is near gm_in / C_SUM, 5 Mrad/s at
+   code 1 and about 600 Mrad/s at code 127, while the follower's pole
+   gm_F / C_g stays near 5 Mrad/s at 0.3 uA. Code steps showed
+   relaxation oscillations at codes 1 and 2 and ringing that never
+   settled at high codes (overshoots of 20 to 40 LSB). At code 0 the
+   OTA output fell to its floor, 0.45 V below the follower's turn-on, and
+   every step from there crossed that dead zone with SUM running away.
+   Keeping the follower's pole above the local crossover at every code
+   would need a follower current near ten times the output current. Fix:
+   no follower (see 3.15).
+
+3.14 Miller capacitor into the OTA's cascode node
+   With the follower, the Miller capacitor was moved from the OTA output
+   to the source of a cascode on the OTA's output sink, and then into the
+   OTA's diode node, which removes the right half-plane zero. The AC loop
+   gain showed 90 degrees or more at every corner, but a code step
+   carries more current through the capacitor than the cascode's 80 nA
+   bias, the cascode cuts off and the loop relaxes with SUM swinging
+   between 0.1 and 1.9 V. Fix: dropped with the follower.
+
+3.15 Gate undershoot after a step from code 127 to 0
+   With the pedestal of design notes 3.5 and the first cut's OTA on the
+   larger gate, the step from 127 to 0 took 7.34 us at slow (whole
+   circuit, schematic blocks): SUM fell to VSS, the gate undershot the
+   pedestal's level, the pins went 2 LSB negative, and SUM came back
+   through the 5 Mohm keeper only. Fix: the SUM clamp, whose current
+   pulls the gate down and stops by itself once the input stack sinks no
+   more than the array gives; the step then took 2.8 us. Mirrored 1:1,
+   the pull-down undershot the gate after the overshoot of a step from 0
+   to 127 and rang (4.78 us at slow), and after the supply ramp code 1
+   settled in 5.04 us. Mirrored at one half, the step from 0 to 127 took
+   4.73 us and start-up 4.14 us at slow. A doubled pull-up aid or OTA
+   tail gained 0.1 to 0.2 us at slow for up to 0.24 uA of supply current
+   and was not taken.
+
+3.16 Output stack margins at 0.3 V
+   With stacks of seven 50 um segments, at slow and full scale with the
+   pin at 0.3 V, the cascode kept 21 mV and the source stack's top
+   segment 26 mV above the model's saturation voltage (headroom bench).
+   Halving the source's IC alone gave about 5 mV. Fix: five segments of
+   70 um (the same 63 um2, less drop in the lower segments, and leakage at
+   VGS = 0 no longer matters with the pedestal), the normal gates of the
+   test mux widened from 4 to 20 um (1 mV of drop instead of 10 mV), and
+   one segment fewer in the VBNC generator's replica stack, which lowers
+   VBNC by 6 mV and moves that margin from the source to the cascode. The
+   margins are now 32.3 mV and 32.6 mV.
 
 4. Testbenches
 ==============
