@@ -51,7 +51,7 @@ select from the tester clock.
 =======
 
 The pins of the IP are listed in the following table. Digital inputs are
-CMOS levels on VDD. CODE[6:0] and SEL run between the sequencer and the
+CMOS levels on VDD. CODE[6:0] and SEL[1:0] run between the sequencer and the
 analog core and are not pins of the IP.
 
 .. list-table::
@@ -89,7 +89,7 @@ analog core and are not pins of the IP.
    * - TCLK
      - input
      - tester clock, whose rising edges advance the state in test mode
-     - VSS or VDD, at most 10 MHz
+     - VSS or VDD, at most 10 MHz for the logic, at most 100 kHz while the pad is read
    * - TRST_N
      - input
      - sequencer reset, asserted low, asynchronous assertion, synchronous release
@@ -100,7 +100,11 @@ analog core and are not pins of the IP.
      - VSS or VDD
    * - IOUTA, IOUTB
      - output (sink)
-     - output current of branch A and branch B, code x 50 nA
+     - output current of branch A and branch B, code x 50 nA, for the receiver
+     - 0.3 to 0.9 V
+   * - IOUTC
+     - output (sink)
+     - output current of branch C, code x 50 nA, for the transmitter
      - 0.3 to 0.9 V
    * - PAD
      - output (sink)
@@ -396,14 +400,31 @@ constant-gm bias is meant to.
 6. Test mode and sequencer timing
 =================================
 
-With TEST low the code follows CODE_IN, SEL is low, both branches drive
-their own pins and the sequencer's stepper is held in its first state. With
-TEST high every rising edge of TCLK advances one state, the selected branch
-is routed to PAD and the other branch stays on its own pin. With WALK high
-the states are codes 0, 1, 2, 4, 8, 16, 32, 64 and 127 on branch A, then
-the same on branch B (18 states). With WALK low they are codes 0 to 127 on
-A, then on B (256 states). After the last state DONE is set and the state
-holds until TEST falls or TRST_N is asserted.
+With TEST low the code follows CODE_IN, SEL is 00, every branch drives its
+own pin and the sequencer's stepper is held in its first state. With TEST
+high every rising edge of TCLK advances one state, the selected branch is
+routed to PAD and the other branches stay on their own pins. The select is
+decoded as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - SEL[1:0]
+     - Branch on PAD in test mode
+   * - 00
+     - A
+   * - 01
+     - B
+   * - 10
+     - C
+   * - 11
+     - none, so that a tester reads the pad's own leakage
+
+With WALK high the states are codes 0, 1, 2, 4, 8, 16, 32, 64 and 127 on
+branch A, then the same on B and on C (27 states). With WALK low they are
+codes 0 to 127 on A, then on B and on C (384 states). After the last state
+DONE is set and the state holds until TEST falls or TRST_N is asserted.
 
 TRST_N clears the stepper at once when it is asserted, but its release
 passes a two-flop synchroniser on TCLK. The first two rising edges of TCLK
@@ -415,8 +436,8 @@ step above 8, so the code stays defined.
 
 The timing that a tester must keep is given in the following table. The
 logic itself is timed at 10 MHz, but the analog output needs microseconds
-to follow a code step, so each state must be held for at least 10 us before
-the pad is read.
+to follow a code step, so a tester that reads the pad holds each state for
+at least 10 us and clocks TCLK at 100 kHz or less.
 
 .. list-table::
    :header-rows: 1
@@ -444,11 +465,11 @@ the pad is read.
      - across at least one rising edge
      - clears the stepper
    * - Rising edges from TRST_N to DONE, WALK high
-     - 20
-     - 2 consumed, 18 states
+     - 29
+     - 2 consumed, 27 states
    * - Rising edges from TRST_N to DONE, WALK low
-     - 258
-     - 2 consumed, 256 states
+     - 386
+     - 2 consumed, 384 states
    * - Walk at 80 kHz, WALK high
      - 18 states of 12.5 us
      - top testbench, every state within 0.343 LSB (CI 439df32)

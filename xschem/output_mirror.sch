@@ -416,18 +416,18 @@ C {lab_pin.sym} 2480 1250 0 0 {name=l6001 lab=IBOTA}
 C {lab_pin.sym} 2520 1280 0 1 {name=l6002 lab=vcl}
 C {lab_pin.sym} 2520 1250 0 1 {name=l6003 lab=VDD}
 T {replica feed, 10 nA} 2540 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1400 0 0 {name=M70 l=1u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1400 0 0 {name=M70 l=1u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 1370 0 1 {name=l6004 lab=vcl}
 C {lab_pin.sym} 2480 1400 0 0 {name=l6005 lab=vcl}
 C {lab_pin.sym} 2520 1430 0 1 {name=l6006 lab=VSUM}
 C {lab_pin.sym} 2520 1400 0 1 {name=l6007 lab=VSS}
-T {replica on VSUM: sets the clamp 8x weaker} 2540 1440 0 0 0.2 0.2 {}
+T {replica on VSUM: sets the clamp 4x weaker} 2540 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1400 0 0 {name=M71 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1370 0 1 {name=l6008 lab=kk}
 C {lab_pin.sym} 2780 1400 0 0 {name=l6009 lab=vcl}
 C {lab_pin.sym} 2820 1430 0 1 {name=l6010 lab=SUM}
 C {lab_pin.sym} 2820 1400 0 1 {name=l6011 lab=VSS}
-T {clamp: on when SUM falls 60 mV below VSUM} 2840 1440 0 0 0.2 0.2 {}
+T {clamp: on when SUM falls 40 mV below VSUM} 2840 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1250 0 0 {name=M72 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1220 0 1 {name=l6012 lab=VDD}
 C {lab_pin.sym} 2780 1250 0 0 {name=l6013 lab=kk}

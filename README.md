@@ -4,16 +4,18 @@
 
 # argbiasdac
 
-argbiasdac is a 7-bit programmable bias-current source for the receiver of a
-duty-cycled sensor-network radio, on IHP SG13G2 with sg13_lv MOS and rhigh
-resistors. It sinks 50 nA per LSB, 6.35 uA at full scale, into each of two
-output pins (IOUTA, IOUTB) that receiver blocks bias from between 0.3 and
-0.9 V. A trimmed beta-multiplier reference sets the scale, a cascoded
-binary-weighted array of PMOS unit sources in moderate inversion makes the
-code's current, and an NMOS output mirror with a regulated input copies it
-1:1 into both branches. In test mode a transmission-gate mux routes either
-branch to a pad, and a SystemVerilog test sequencer steps the codes and
-branch selects from the tester clock.
+argbiasdac is a 7-bit programmable bias-current source for the receiver and
+transmitter of a duty-cycled sensor-network radio, on IHP SG13G2 with sg13_lv
+MOS and rhigh resistors. It sinks 50 nA per LSB, 6.35 uA at full scale, into
+each of three output pins, IOUTA and IOUTB for receiver blocks and IOUTC for
+the transmitter, each biased from between 0.3 and 0.9 V. A trimmed
+beta-multiplier reference sets the scale, a cascoded binary-weighted array of
+PMOS unit sources in moderate inversion makes the code's current, and an NMOS
+output mirror with a regulated input copies it 1:1 into the three branches.
+Every mirror stack carries a pedestal of 3.2 LSB, returned at each branch, so
+that the mirror's loop stays fast on its larger gate at every code. In test
+mode a transmission-gate mux routes one branch to a pad, and a SystemVerilog
+test sequencer steps the codes and branch selects from the tester clock.
 
 ```
             TRIM[3:0]
@@ -26,14 +28,15 @@ VDD --+--[reference]--IREF_CB--[cascode_bias]--VBPC, VBNC, VSUM, IBOTA
       |          | BIT0..BIT6
       |    [dac_switch] steering pairs, drivers <--- CODE[6:0]
       |          | SUM                       | DUMP --> pin DUMP
-      |    [output_mirror] regulated input, 1:1, cascoded <--- VBNC, VSUM
-      |          | BRA          | BRB
-      |    [test_mux] transmission gates <--- TEST, SEL
-      |          |         |         |
-      |       IOUTA      IOUTB      PAD
+      |    [output_mirror] regulated input, pedestal, SUM clamp,
+      |                    three 1:1 cascoded branches <--- VBNC, VSUM
+      |          | BRA          | BRB          | BRC
+      |    [test_mux] transmission gates <--- TEST, SEL[1:0]
+      |          |         |         |         |
+      |       IOUTA      IOUTB     IOUTC      PAD
       |
  TCLK, TRST_N, TEST, WALK, CODE_IN[6:0] --> [test_sequencer] (SystemVerilog)
-                                             --> CODE[6:0], SEL, DONE
+                                             --> CODE[6:0], SEL[1:0], DONE
 ```
 
 ## Results
