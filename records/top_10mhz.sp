@@ -3,9 +3,10 @@
 * top_10mhz.sp  --  walk mode at the rated 10 MHz tester clock
 * =============================================================================
 * The tester holds test low until 20 us after the supply ramp, so the circuit
-* has settled at code 0, then clocks the walk at 100 ns a state. Each state is
-* read 5 ns before the edge that ends it, and once more 5 us after the last
-* edge, where done must be set and the last state has settled.
+* has settled at code 0, then clocks the walk at 100 ns a state. Each of the 27
+* states (nine codes on A, then B, then C) is read 5 ns before the edge that
+* ends it, and once more 5 us after the last edge, where done must be set and
+* branch C's full scale has settled.
 
 .include ../bench/harness.spice
 .include ../bench/sequencer.spice
@@ -24,19 +25,21 @@ alterparam ttest = 30.16u
 reset
 tran 10n 40u
 
+* reading 27 comes 5 us after the edge that sets done
 let pad_current = -i(vtester)
 let half = 0.5 * $vsup
+set after_done = 27
 echo "state current done" > states.txt
 set state = 0
-while $state < 19
+while $state <= $after_done
   let edge = $state + 3
-  if $state = 18
-    let edge = 20
+  if $state = $after_done
+    let edge = $state + 2
   end
   let edge_time = -1
   meas tran edge_time when v(tclk)=$&half rise=$&edge
   let read_at = edge_time - 5n
-  if $state = 18
+  if $state = $after_done
     let read_at = edge_time + 5u
   end
   let reading = -1
