@@ -14,17 +14,21 @@ corner(path, name) = (position = strstrt(path, "/tt/"), \
     position > 0 ? path[1:position] . name . path[position + 3:] : path)
 
 # -----------------------------------------------------------------------------
-# Transfer curve, DNL and INL of both branches
+# Transfer curve, DNL and INL of branches A, B and C
 # -----------------------------------------------------------------------------
 # Rows run from code 127 down to code 0, so a step is the previous row's
-# current less this row's, and belongs to the code above this row's.
+# current less this row's, and belongs to the code above this row's. The
+# three branches' bars are set a quarter code apart around that code.
 
 stats codes using ($1 == 0 ? $2 : NaN) name "zero_a" nooutput
 stats codes using ($1 == 127 ? $2 : NaN) name "full_a" nooutput
 stats codes using ($1 == 0 ? $3 : NaN) name "zero_b" nooutput
 stats codes using ($1 == 127 ? $3 : NaN) name "full_b" nooutput
+stats codes using ($1 == 0 ? $4 : NaN) name "zero_c" nooutput
+stats codes using ($1 == 127 ? $4 : NaN) name "full_c" nooutput
 lsb_a = (full_a_max - zero_a_max) / 127
 lsb_b = (full_b_max - zero_b_max) / 127
+lsb_c = (full_c_max - zero_c_max) / 127
 
 set output "doc/transfer.png"
 set terminal pngcairo size 640,640
@@ -36,22 +40,26 @@ set format x ""
 set ylabel "current (uA)"
 set key top left
 plot codes using 1:($2 * 1e6) with lines lw 1.5 title "IOUTA", \
-     codes using 1:($3 * 1e6) with lines dt 2 title "IOUTB"
+     codes using 1:($3 * 1e6) with lines dt 2 title "IOUTB", \
+     codes using 1:($4 * 1e6) with lines dt 3 lc rgb "#e69f00" title "IOUTC"
 
 set ylabel "DNL (LSB)"
 set yrange [-0.5:0.5]
 set key top right
 last = NaN
-plot codes using ($1 + 1):(step = (last - $2) / lsb_a - 1, last = $2, step) with impulses title "IOUTA", \
+plot codes using ($1 + 0.75):(step = (last - $2) / lsb_a - 1, last = $2, step) with impulses title "IOUTA", \
      last = NaN, \
-     codes using ($1 + 1.3):(step = (last - $3) / lsb_b - 1, last = $3, step) with impulses title "IOUTB"
+     codes using ($1 + 1):(step = (last - $3) / lsb_b - 1, last = $3, step) with impulses title "IOUTB", \
+     last = NaN, \
+     codes using ($1 + 1.25):(step = (last - $4) / lsb_c - 1, last = $4, step) with impulses lc rgb "#e69f00" title "IOUTC"
 
 set ylabel "INL (LSB)"
 set yrange [-1:1]
 set format x "%g"
 set xlabel "code"
 plot codes using 1:(($2 - zero_a_max) / lsb_a - $1) with lines lw 1.5 title "IOUTA", \
-     codes using 1:(($3 - zero_b_max) / lsb_b - $1) with lines dt 2 title "IOUTB"
+     codes using 1:(($3 - zero_b_max) / lsb_b - $1) with lines dt 2 title "IOUTB", \
+     codes using 1:(($4 - zero_c_max) / lsb_c - $1) with lines dt 3 lc rgb "#e69f00" title "IOUTC"
 unset multiplot
 set autoscale y
 unset xlabel
