@@ -492,36 +492,41 @@ headroom budget, and the full scale moves 0.64 % over the output range
 8. Records
 ==========
 
-The records below are too long for CI and are made by make targets from the
-configuration ``records/records.toml``, which includes the project's own,
-and for the model from the project's own model bench. Every figure comes
-from one run of each target on 2026-12-21, whose folders, logs and summary
-lie under build/records. They ran before the testbenches' time-step limits
-were relaxed for CI 439df32, a change that moved the CI figures by at most
-0.014 us and 0.0007 %. The unit array is
-extracted from its layout and the other blocks are simulated from their
-schematics, with no mismatch. The CPU time of each record, one thread a
-run, is given in the following table.
+The records below are too long for CI. They are made by make targets from
+the configuration ``records/records.toml``, which includes the project's
+own, and for the model from the project's own model bench. Every figure in
+this section and in section 9 comes from one run of ``make records`` with
+RECORD_JOBS=2 on commit 2a975a4 on 2026-12-21, from 18:31 to 19:09 UTC,
+named records 2a975a4 below. Its folders, logs and summary lie under
+build/records. In every record the unit array is the netlist extracted from
+its layout (capacitance only) and the other blocks are simulated from their
+schematics. Only the transfer curve's run has mismatch. The CPU time of
+each record, one thread a run and two runs at once, is given in the
+following table.
 
 ============== ========================== ==== ========
 Record         Target                     Runs CPU time
 ============== ========================== ==== ========
-model          make records-model         9    562 s
-ref_drift      make records-ref-drift     3    485 s
-testmode_open  make records-testmode-open 9    527 s
-top_10mhz      make records-top-10mhz     3    683 s
-noise          make records-noise         1    47 s
-compliance     make records-compliance    3    227 s
-transfer       make records-transfer      3    302 s
-powerup        make records-powerup       1    125 s
+model          make records-model         9    not kept
+ref_drift      make records-ref-drift     3    517 s
+testmode_open  make records-testmode-open 9    965 s
+top_10mhz      make records-top-10mhz     3    838 s
+noise          make records-noise         1    62 s
+compliance     make records-compliance    3    310 s
+transfer       make records-transfer      2    253 s
+powerup        make records-powerup       1    80 s
 ============== ========================== ==== ========
+
+The model target keeps no CPU time. Its nine runs took 64 to 85 s each of
+wall time on a machine shared with other runs, 679 s together.
 
 8.1 Reference drift
 -------------------
 
 The reference current was read from -20 to 85 C at each corner's process,
 supply and passives with the trim code that the ref bench's search chose at
-27 C (``make records-ref-drift``, ref_drift bench). The drift is stated as
+27 C (``make records-ref-drift``, ref_drift bench, reference from its
+schematic inside the whole circuit). The drift is stated as
 (largest - least) / (I at 27 C x 105 K), and the following table gives it
 with the current at each temperature.
 
@@ -538,57 +543,88 @@ Currents are in uA, the drift in ppm/K and the last two columns in % against
 about 0.65 %/K, and the unit currents, the full scale and the bias branches
 follow it.
 
-8.2 Test mode with the other pin open
--------------------------------------
+8.2 Test mode with the other pins open
+--------------------------------------
 
-The testmode testbench was run with the unselected branch's pin open
-instead of on its receiver load, at each corner and at -20, 27 and 85 C
-(``make records-testmode-open``, testmode_open bench). The load resistor
-of that pin is raised to 1 Tohm, so the pin falls to within 0.12 mV of VSS
-and the off test gate of the unselected branch sees the tester's 0.6 V on
-PAD across it. The following table gives the deviation of the pad current
-from the selected branch's pin current in normal mode, the worse of the two
+The testmode testbench was run with the two unselected branches' pins open
+instead of on their receiver loads, for each of A, B and C in turn, at each
+corner and at -20, 27 and 85 C (``make records-testmode-open``,
+testmode_open bench). The load resistors of those pins are raised to
+1 Tohm, so each open pin falls to between 0.62 and 1.07 mV, and the off test
+gates of both unselected branches see the tester's 0.6 V on PAD across
+them. The following table gives the deviation of the pad current from the
+selected branch's pin current in normal mode, the worst of the three
 branches.
 
 ====== ========== ========== ==========
 Corner -20 C      27 C       85 C
 ====== ========== ========== ==========
-tt     0.0003 %   0.0049 %   0.048 %
-slow   0.0001 %   0.0005 %   0.0078 %
-fast   0.0030 %   0.027 %    0.183 %
+tt     0.0059 %   0.0003 %   0.080 %
+slow   0.041 %    0.040 %    0.029 %
+fast   0.0066 %   0.051 %    0.352 %
 ====== ========== ========== ==========
 
-The worst case is fast at 85 C, where the pad reads 17.9 nA (0.183 %) above
-the branch, against 0.0002 % with the other pin on its load (CI
-439df32). Both lie within the specification's 2 % and within the 30 nA
-budgeted for leakage into the pad, so a tester may leave the other pin
-open.
+The three branches read within 0.01 nA of each other in every run. The
+worst case is fast at 85 C, where the pad reads 34.5 nA (0.352 %) above
+the branch. That lies within the specification's 2 % but above the 30 nA
+budgeted for leakage into the pad, as section 4.14 of the design failures
+records for this case. A tester that leaves the other pins open therefore
+reads up to 0.35 % high at 85 C.
 
 8.3 Walk at the rated 10 MHz tester clock
 -----------------------------------------
 
 The whole circuit walked with WALK high at the rated 10 MHz tester clock,
 100 ns a state, at each corner (``make records-top-10mhz``, top_10mhz
-bench, sequencer in d_cosim). The tester holds TEST low until 20 us after
-the supply ramp, so that the circuit has settled at code 0, and reads each
-state 5 ns before the edge that ends it. Each state is judged against code
-x FS / 127, where FS is the full scale read 5 us after the last edge, once
-the output has settled. The following table gives the result, which is a
-listed miss.
+bench, sequencer in d_cosim). The walk has 27 states, codes 0, 1, 2, 4, 8,
+16, 32, 64 and 127 on A, then on B, then on C. The tester holds TEST low
+until 20 us after the supply ramp, so that the circuit has settled at code
+0, and reads the pad 5 ns before the edge that ends each state. Each state
+is judged against code x FS / 127, where FS is branch C's full scale read
+5 us after the last edge, once the output has settled. The following table
+gives the result, which is a listed miss.
 
-====== =========== ============== ============= ==================
-Corner Code errors Worst state    A at code 127 Settled full scale
-====== =========== ============== ============= ==================
-tt     16 of 18    126.6 LSB      0.019 uA      6.295 uA
-slow   15 of 18    127.0 LSB      0.002 uA      4.662 uA
-fast   15 of 18    111.6 LSB      1.184 uA      9.766 uA
-====== =========== ============== ============= ==================
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 16 14 14 14 18
 
-DONE is set after the 20th rising edge and in no earlier state at every
-corner, so the sequence itself is right at 10 MHz. The output hardly moves
-within 100 ns, because the mirror loop settles in microseconds (code-step
-settling 4.953 us at slow). A pad reading therefore needs a state of at
-least 10 us, as section 6 states.
+   * - Corner
+     - Code errors
+     - Worst state
+     - A at 127
+     - B at 127
+     - C at 127
+     - Settled full scale
+   * - tt
+     - 25 of 27
+     - 122.4 LSB
+     - 0.229 uA
+     - 0.639 uA
+     - 0.661 uA
+     - 6.303 uA
+   * - slow
+     - 24 of 27
+     - 124.7 LSB
+     - 0.083 uA
+     - 0.321 uA
+     - 0.378 uA
+     - 4.665 uA
+   * - fast
+     - 23 of 27
+     - 116.1 LSB
+     - 0.841 uA
+     - 1.529 uA
+     - 1.490 uA
+     - 9.778 uA
+
+The worst state is A at code 127 at every corner. Only codes 0 and 1 of
+branch A lie within 1 LSB everywhere, together with B at code 8 at slow and
+B and C at code 4 at fast, where the pad current passes the expected value
+on its way. DONE is set after the 29th rising edge and in no earlier state
+at every corner, so the sequence itself is right at 10 MHz. The output
+hardly moves within 100 ns, because the mirror loop settles in
+microseconds (code-step row of section 4). A pad reading therefore needs a
+state of at least 10 us, as section 6 states.
 
 8.4 Output current noise
 ------------------------
@@ -605,91 +641,120 @@ following table gives the result.
 =================================== ==================
 Figure                              Estimate
 =================================== ==================
-Integrated, 1 Hz to 1 MHz           7.36 nA rms
-Against full scale (6.296 uA)       1170 ppm
-Spot noise at 1 Hz                  763 pA/sqrt(Hz)
-Spot noise at 1 kHz                 26.1 pA/sqrt(Hz)
-Spot noise at 100 kHz               10.1 pA/sqrt(Hz)
-Spot noise at 1 MHz                 4.2 pA/sqrt(Hz)
+Integrated, 1 Hz to 1 MHz           7.52 nA rms
+Against full scale (6.304 uA)       1193 ppm
+Spot noise at 1 Hz                  740 pA/sqrt(Hz)
+Spot noise at 1 kHz                 25.5 pA/sqrt(Hz)
+Spot noise at 100 kHz               10.2 pA/sqrt(Hz)
+Spot noise at 1 MHz                 4.7 pA/sqrt(Hz)
 =================================== ==================
 
-Flicker noise dominates below about 10 kHz. The reference gives 73.6 % of
-the noise power, the output mirror 13.9 %, the unit array 12.5 % and the
-cascode bias 0.1 %. The kit's rhigh resistors make noise in the analysis.
+Flicker noise dominates below about 10 kHz. The reference gives 72.4 % of
+the noise power, the output mirror 14.7 %, the unit array 12.7 % and the
+cascode bias 0.2 %. The kit's rhigh resistors make noise in the analysis.
 Each of the 40 in the design (kit model r3_cmc) lists its body thermal,
-body flicker and end-resistance sources, and together they give 2.31 nA
-rms, 9.8 % of the noise power, nearly all of it from the reference's
+body flicker and end-resistance sources, and together they give 2.35 nA
+rms, 9.7 % of the noise power, nearly all of it from the reference's
 resistor chain. No resistor noise was therefore added by hand.
 
 8.5 Model at every corner and temperature
 -----------------------------------------
 
 The model bench was run at each process corner and at -20, 27 and 85 C
-(``make records-model``, model bench), and the model with that run's own
-parameters then gave every code on both branches on 0.6 V receivers. The
-trim code is chosen at 27 C. The following table gives the full scale of
-each branch and the largest DNL and INL over the 128 codes, each branch
-against its own endpoint LSB.
+(``make records-model``, model bench). Each run fits the Verilog-A model
+from block runs of the extracted array and the output mirror's schematic,
+and compares its full scale with the whole circuit's. The model with that
+run's own parameters then gave every code on branches A, B and C on 0.6 V
+receivers. The trim code is chosen at 27 C. The following table gives the
+full scale of each branch and the largest DNL and INL over the 128 codes,
+each branch against its own endpoint LSB.
 
-====== ==== ==== ====== ====== ===== ===== ===== =====
-Corner Temp Trim FS A   FS B   DNL A DNL B INL A INL B
-====== ==== ==== ====== ====== ===== ===== ===== =====
-tt     -20  9    4.719  4.719  0.000 0.000 0.002 0.002
-tt     27   9    6.296  6.296  0.000 0.000 0.003 0.003
-tt     85   9    9.038  9.038  0.000 0.000 0.005 0.005
-slow   -20  14   4.661  4.661  0.000 0.000 0.002 0.002
-slow   27   14   6.230  6.230  0.000 0.000 0.003 0.003
-slow   85   14   8.757  8.757  0.000 0.000 0.005 0.005
-fast   -20  1    4.707  4.707  0.000 0.000 0.002 0.002
-fast   27   1    6.302  6.302  0.000 0.000 0.003 0.003
-fast   85   1    9.765  9.765  0.000 0.000 0.006 0.006
-====== ==== ==== ====== ====== ===== ===== ===== =====
+====== ==== ==== ====== ====== ====== ===== ===== ===== ===== ===== =====
+Corner Temp Trim FS A   FS B   FS C   DNL A DNL B DNL C INL A INL B INL C
+====== ==== ==== ====== ====== ====== ===== ===== ===== ===== ===== =====
+tt     -20  9    4.724  4.724  4.724  0.000 0.000 0.000 0.003 0.003 0.003
+tt     27   9    6.304  6.304  6.304  0.000 0.000 0.000 0.004 0.004 0.004
+tt     85   9    9.051  9.051  9.051  0.000 0.000 0.000 0.006 0.006 0.006
+slow   -20  14   4.665  4.665  4.665  0.000 0.000 0.000 0.002 0.002 0.002
+slow   27   14   6.235  6.235  6.235  0.000 0.000 0.000 0.004 0.004 0.004
+slow   85   14   8.767  8.767  8.767  0.000 0.000 0.000 0.006 0.006 0.006
+fast   -20  1    4.713  4.713  4.713  0.000 0.000 0.000 0.003 0.003 0.003
+fast   27   1    6.312  6.312  6.312  0.000 0.000 0.000 0.004 0.004 0.004
+fast   85   1    9.778  9.778  9.778  0.000 0.000 0.000 0.007 0.007 0.007
+====== ==== ==== ====== ====== ====== ===== ===== ===== ===== ===== =====
 
-Full scale is in uA, DNL and INL in LSB. The model's bit currents come
-from a block run of the extracted array with no mismatch, so these records
-carry the array's systematic errors only (layout, finite output
-resistance), which stay under 0.01 LSB. The mismatch of the units and of
-the mirror is judged by the DNL and INL rows on 20 samples (section 4),
-not by the model. The full scale follows the reference over temperature
-(section 8.1).
+Full scale is in uA, DNL and INL in LSB. The following table gives, for the
+same runs, the model's full scale against the whole circuit's and the
+largest branch gain error of the output mirror's block run, both in %.
+
+====== ==== ============================ =================
+Corner Temp Model against whole circuit  Branch gain error
+====== ==== ============================ =================
+tt     -20  0.002                        0.32
+tt     27   0.003                        0.42
+tt     85   0.011                        0.57
+slow   -20  0.009                        0.20
+slow   27   0.010                        0.27
+slow   85   0.001                        0.37
+fast   -20  0.006                        0.45
+fast   27   0.006                        0.59
+fast   85   0.013                        0.75
+====== ==== ============================ =================
+
+The three branches of the block run have the same gain to four decimals,
+so the model gives them the same currents. Its bit currents come from a
+block run of the extracted array with no mismatch, so these records carry
+the array's systematic errors only (layout, finite output resistance),
+which stay under 0.01 LSB. The mismatch of the units and of the mirror is
+judged by the DNL and INL rows on 20 samples (section 4), not by the
+model. The full scale follows the reference over temperature (section
+8.1).
 
 9. Typical curves
 =================
 
-The curves below come from the records of section 8, drawn by
-``make plots RUN=build/records`` (doc/plots.gp). The unit array is
-extracted from its layout and the other blocks are simulated from their
-schematics.
+The curves below are drawn by ``make plots RUN=build/records`` (gnuplot)
+from the runs of records 2a975a4. None comes from the model. Each is a
+whole-circuit testbench in which the unit array is extracted from its
+layout and the other blocks are simulated from their schematics.
 
-The transfer curve, DNL and INL of both branches at tt come from mismatch
-sample 1 of the linearity testbench (``make records-transfer``), each code
-held 5.2 us and each branch against its own endpoint LSB. This sample
-reaches a DNL of 0.22 LSB at code 1 and an INL of 0.77 LSB on branch B,
-whose gain bows along the codes with the mirror's threshold mismatch.
+The transfer curve, DNL and INL of branches A, B and C at tt come from
+mismatch sample 1 of the linearity testbench (``make records-transfer``),
+each code held 5.2 us and each branch against its own endpoint LSB. In this
+sample the full scales are 6.373, 6.472 and 6.885 uA on A, B and C, since
+the branches carry the mirror's mismatch. The largest DNL is -0.332 LSB at
+code 64 on every branch, and the largest INL is 0.331 LSB at code 63 on
+branch C.
 
 .. image:: transfer.png
    :width: 640
 
 The full scale on IOUTA from 0 to 1.2 V at each corner comes from the
-compliance record (``make records-compliance``). Over 0.3 to 0.9 V it
-changes by 0.82 % at tt, 0.64 % at slow and 1.13 % at fast, and it stays
-within 2 % of its value at 0.6 V down to 0.20, 0.15 and 0.20 V.
+compliance record (``make records-compliance``), with no mismatch. Over 0.3
+to 0.9 V it changes by 1.10 % at tt, 0.92 % at slow and 1.40 % at fast, and
+it stays within 2 % of its value at 0.6 V down to 0.20, 0.20 and 0.25 V.
+Above 1.05 V at slow, beyond the output range, the current rises, to 38.9 %
+above its value at 0.6 V at 1.2 V.
 
 .. image:: compliance.png
    :width: 640
 
 The power-up of codes 1 and 127 at tt after a 10 us supply ramp comes from
-the startup testbench (``make records-powerup``), each scaled to its final
-value. Both stay within 10 % of their final values from 0.94 us after the
-ramp on. Code 127 overshoots
-to 2.8 times its final value before the ramp ends, when the reference
-starts and the array's current charges SUM and the bit lines.
+the startup testbench (``make records-powerup``), with no mismatch, each
+code scaled to its final value (54.0 nA and 6.30 uA). Both stay within
+10 % of their final values from 1.78 us after the ramp on. At time zero,
+with VDD at 0 V, IOUTA sinks 8.54 uA from its 0.6 V load at both codes,
+which is 158 times code 1's final value and lies off the plot. That current
+falls to about zero by 5 us. Code 127 then overshoots to 2.7 times its final
+value before the ramp ends, when the reference starts and the array's
+current charges SUM and the bit lines.
 
 .. image:: powerup.png
    :width: 640
 
 The reference current from -20 to 85 C at each corner, at its 27 C trim
-code, comes from the drift record of section 8.1.
+code, comes from the drift record of section 8.1 (reference from its
+schematic inside the whole circuit).
 
 .. image:: drift.png
    :width: 640

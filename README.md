@@ -152,7 +152,7 @@ clone. Other targets:
 | `make layout` | the drawn unit array, `build/layout/dac_array.gds`, from `layout/dac_array.py` |
 | `make model` | the Verilog-A model compiled by OpenVAF, `build/model/argbiasdac_model.osdi` |
 | `make flow` | the test sequencer through the kit's stock OpenROAD flow, under `build/flow` |
-| `make records` | the records outside CI (model at every corner and temperature, reference drift, test mode with the other pin open, the 10 MHz walk, noise, compliance, curves' runs) under `build/records` |
+| `make records` | the records outside CI (model at every corner and temperature, reference drift, test mode with the other pins open, the 10 MHz walk, noise, compliance, curves' runs) under `build/records` |
 | `make plots` | `doc/dac_array_layout.png` from that GDS; with `RUN=build/records` also the datasheet's curves |
 | `make crossings` | every block's shortest bench at the crossing corners of `crossings/crossings.toml`, with the table in `build/crossings/table.md` |
 | `make linearity-full` | the linearity sweep with every code held 10 us, at every corner and sample |
