@@ -10,21 +10,24 @@ argbiasdac, 7-bit bias-current DAC for IHP SG13G2
 1. Description
 ==============
 
-argbiasdac is a 7-bit programmable bias-current source for the receiver of a
-duty-cycled sensor-network radio. It sinks 50 nA per LSB, 6.35 uA at full
-scale, into each of two output pins (IOUTA and IOUTB), which receiver blocks
-bias from between 0.3 and 0.9 V. It is built on IHP SG13G2 with sg13_lv MOS
-devices and rhigh resistors.
+argbiasdac is a 7-bit programmable bias-current source for the receiver and
+the transmitter of a duty-cycled sensor-network radio. It sinks 50 nA per
+LSB, 6.35 uA at full scale, into each of three output pins: IOUTA and IOUTB
+for receiver blocks and IOUTC for the transmitter, each biased from between
+0.3 and 0.9 V. It is built on IHP SG13G2 with sg13_lv MOS devices and rhigh
+resistors.
 
 A beta-multiplier reference with a 4-bit trim sets 1 uA at 27 C and feeds
 2 uA into a PMOS master of 40 unit sources. The master biases a cascoded,
 binary-weighted array of 127 unit sources (50 nA each) in moderate inversion,
 drawn in common centroid with a ring of dummies. Steering switches send each
 bit group either to SUM or to the DUMP pin. An NMOS output mirror, whose
-input is held at VSUM by a small OTA, copies the SUM current 1:1 into two
-cascoded sink branches. In test mode a transmission-gate mux routes either
-branch to the PAD pin, and a test sequencer steps the codes and the branch
-select from the tester clock.
+input is held at VSUM by a small OTA, copies the SUM current 1:1 into three
+cascoded sink branches. Each mirror stack has 63 um2 of gate and carries a
+pedestal of 3.2 LSB, which a matched source returns at each branch, so every
+pin carries the code's current alone. In test mode a transmission-gate mux
+routes one branch to the PAD pin, and a test sequencer steps the codes and
+the branch select from the tester clock.
 
 ::
 
@@ -38,14 +41,15 @@ select from the tester clock.
          |          | BIT0..BIT6
          |    [dac_switch] steering pairs, drivers <--- CODE[6:0]
          |          | SUM                       | DUMP --> pin DUMP
-         |    [output_mirror] regulated input, 1:1, cascoded <--- VBNC, VSUM
-         |          | BRA          | BRB
-         |    [test_mux] transmission gates <--- TEST, SEL
-         |          |         |         |
-         |       IOUTA      IOUTB      PAD
+         |    [output_mirror] regulated input, pedestal, SUM clamp,
+         |                    three 1:1 cascoded branches <--- VBNC, VSUM
+         |          | BRA          | BRB          | BRC
+         |    [test_mux] transmission gates <--- TEST, SEL[1:0]
+         |          |         |         |         |
+         |       IOUTA      IOUTB     IOUTC      PAD
          |
     TCLK, TRST_N, TEST, WALK, CODE_IN[6:0] --> [test_sequencer]
-                                                --> CODE[6:0], SEL, DONE
+                                                --> CODE[6:0], SEL[1:0], DONE
 
 2. Pins
 =======
@@ -140,7 +144,7 @@ testbench loads the outputs as given here.
      - 27 C
      - 85 C
      - trim code chosen at 27 C
-   * - IOUTA, IOUTB voltage
+   * - IOUTA, IOUTB, IOUTC voltage
      - 0.3 V
      - 0.6 V
      - 0.9 V
