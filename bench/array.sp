@@ -41,12 +41,14 @@ vmeter6 ARRAY6 BIT6 0
 * switches, output mirror and receiver loads
 xdac_switch VDD 0 CODE CODE CODE CODE CODE CODE CODE
 +           BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 SUM DUMP dac_switch
-xoutput_mirror VDD 0 SUM VBNC VSUM IBOTA BRA BRB output_mirror
+xoutput_mirror VDD 0 SUM VBNC VSUM IBOTA BRA BRB BRC output_mirror
 vdump DUMP 0 0
 vloada loada 0 0.6
 vloadb loadb 0 0.6
+vloadc loadc 0 0.6
 rloada loada BRA 1k
 rloadb loadb BRB 1k
+rloadc loadc BRC 1k
 
 .control
 set num_threads=1

@@ -17,10 +17,12 @@ vmeter_cb  load_cb  reference_cb  0
 set num_threads=1
 
 * supply 0 to 1.32 V in 1 ms at every corner, then held; logic pins follow it
+* Steps of 2 us stopped the slow run where the circuit wakes, near 0.61 ms
+* (design failures, 4.16), so the ramp is taken in steps of 0.5 us.
 alter @vsupply[dc] = 0
 alter @vsupply[pwl] = [ 0 0 1m 1.32 1.1m 1.32 ]
 save VDD vmeter_dac#branch
-tran 2u 1.1m
+tran 0.5u 1.1m
 
 let current = i(vmeter_dac) / 2
 meas tran final_current avg current from=1.09m to=1.1m

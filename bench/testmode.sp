@@ -2,10 +2,12 @@
 * =============================================================================
 * testmode.sp  --  pad against pin at full scale, branches A, B and C
 * =============================================================================
-* Each branch is read at its own pin in normal mode, then at the pad in test
-* mode with SEL 00, 01 and 10, while the other pins stay on their receiver
-* loads. SEL 11 puts no branch on the pad, and its reading is the pad's own
-* leakage, printed for information.
+* Every reading is taken in test mode, one power-up for each select, so that
+* no run has the pad switched under it. With SEL 11 no branch is on the pad:
+* every branch is read at its own pin, on its receiver load, and the pad
+* carries its own leakage, printed for information. With SEL 00, 01 and 10
+* the selected branch is read at the pad, while the other two stay on their
+* pins.
 
 .include harness.spice
 .include static_pins.spice
@@ -14,30 +16,34 @@ xdut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 .include trim_search.spice
 
 .control
-* -----------------------------------------------------------------------------
-* Normal mode
-* -----------------------------------------------------------------------------
-* Normal mode and every select are separate power-ups, so that no run has the
-* pad switched under it.
+alterparam test_level = 1
 
-save vloada#branch vloadb#branch vloadc#branch
+* -----------------------------------------------------------------------------
+* SEL 11, every branch at its pin
+* -----------------------------------------------------------------------------
+
+alterparam sel_level = 3
+reset
+save vloada#branch vloadb#branch vloadc#branch vtester#branch
 tran 1u 30u
 let pin_a_current = -i(vloada)
 let pin_b_current = -i(vloadb)
 let pin_c_current = -i(vloadc)
+let pad_current = -i(vtester)
 meas tran pin_a find pin_a_current at=29.9e-6
 meas tran pin_b find pin_b_current at=29.9e-6
 meas tran pin_c find pin_c_current at=29.9e-6
+meas tran pad_idle find pad_current at=29.9e-6
 set pin_a = "$&pin_a"
 set pin_b = "$&pin_b"
 set pin_c = "$&pin_c"
+set pad_idle = "$&pad_idle"
 
 * -----------------------------------------------------------------------------
-* Test mode, SEL 00 (A), 01 (B), 10 (C) and 11 (none)
+* SEL 00 (A), 01 (B) and 10 (C) at the pad
 * -----------------------------------------------------------------------------
 
-alterparam test_level = 1
-foreach select 0 1 2 3
+foreach select 0 1 2
   alterparam sel_level = $select
   reset
   save vtester#branch
@@ -64,7 +70,7 @@ else
   if pad_match_c_pct > pad_match_pct
     let pad_match_pct = pad_match_c_pct
   end
-  let pad_idle_na = 1e9 * $pad_3
+  let pad_idle_na = 1e9 * $pad_idle
   print pad_match_pct pad_match_a_pct pad_match_b_pct pad_match_c_pct pad_idle_na
 end
 .endc

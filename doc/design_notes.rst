@@ -264,58 +264,50 @@ fast_wcs    ff      1.32 V 85 C        wcs
 Every row at every crossing corner is given in the next table with its
 limit. Each figure comes from ``make crossings`` (``signoff sim`` of that
 configuration at that corner, logs in build/crossings), run on 2026-12-21
-at commit 2a57eca, with the unit array extracted from its layout and the
+at commit 9a3845f, with the unit array extracted from its layout and the
 other blocks from their schematics, with no mismatch samples. The
 reference rows are read at 27 C, where the trim code is chosen, and the
 test-mode row is the worst of -20, 27 and 85 C. Lines marked printed are
-figures that a testbench prints and no row judges.
+figures that a testbench prints and no row judges, and not bound marks a
+row whose limit the specification or the plan sets at other corners.
 
-======================== =========== ===================== ========= ======== ======== ===================
+======================== =========== ===================== ========= ======== ======== =========
 Row                      Testbench   Limit                 fast_1v08 slow_bcs fast_wcs Result
-======================== =========== ===================== ========= ======== ======== ===================
+======================== =========== ===================== ========= ======== ======== =========
 iref_untrimmed           ref         0.7 to 1.3 uA         1.253     1.247    0.776    met
 iref_trimmed             ref         0.95 to 1.05 uA       0.987     1.010    0.991    met
 trim code                ref                               1         2        14       printed
 ref_startup              ref_startup at most 1.08 V        0.718     0.773    0.639    met
-startup                  startup     at most 5 us          2.38      5.28     1.44     missed at slow_bcs
-peak ratio, code 1       startup                           166.6     20.6     162.3    printed
+startup                  startup     at most 5 us          2.38      4.13     1.42     met
+peak ratio, code 1       startup                           163.3     20.3     159.1    printed
 peak ratio, code 127     startup                           1.64      3.26     1.75     printed
-stability                stability   at least 45 deg       66.9      53.0     82.0     met
+stability                stability   at least 45 deg       67.9      54.4     81.7     met
 swing                    swing       at most 2 %           1.38      0.92     1.40     met
 swing_fast_low_supply    swing       at most 2 %           1.38      0.92     1.38     met
-supply                   supply      at most 2 %           0.35      0.68     0.56     met
-low_codes_nominal        linearity   at most 0.3 LSB       0.076     0.025    0.083    met
-code_step                codestep    at most 5 us          2.07      4.60     3.02     met
+supply                   supply      at most 2 %           0.35      0.69     0.56     met
+low_codes_nominal        linearity   at most 0.3 LSB       0.079     0.023    0.086    met
+code_step                codestep    at most 5 us          1.95      3.15     3.03     met
 testmode                 testmode    at most 2 %           0.020     0.045    0.0044   met
-iq                       iq          at most 6 uA (tt)     8.20      4.10     8.39     missed at both fast
-stack_margin             headroom    at least 30 mV (slow) -35.4     32.0     -35.4    missed at both fast
+iq                       iq          at most 6 uA (tt)     8.20      4.11     8.39     not bound
+stack_margin             headroom    at least 30 mV (slow) -35.4     32.0     -35.4    not bound
 cascode margin (mV)      headroom                          -1.2      32.0     -1.0     printed
 source margin (mV)       headroom                          -35.4     32.7     -35.4    printed
 drive margin (mV)        headroom                          57.4      277.6    57.3     printed
-======================== =========== ===================== ========= ======== ======== ===================
+======================== =========== ===================== ========= ======== ======== =========
 
-One row that binds at every corner misses at slow_bcs, ss and -20 C at
-1.08 V with the passives at bcs: code 1 settles 5.28 us after the end of
-the ramp, against at most 5 us. Until 11.3 us the pin sources about 100 nA
-instead of sinking, near its branch's 3 LSB pedestal (119 nA once settled),
-which the branch's stack does not yet take. The loop then takes over and
-the output overshoots to 0.82 uA at 11.6 us (20.6 times its final 39.7 nA),
-falls to 15 nA at 13.0 us and climbs back slowly, to 44.05 nA at 15.0 us.
-That is 10.9% above the final value, 0.35 nA outside the 10% band, and the
-output leaves the band for the last time at 15.28 us. The miss is therefore
-the slow second overshoot of code 1, not a late start. Code 127 settles
-2.80 us after the ramp at the same corner, and the loop's phase margin
-(53.0 deg) and code step (4.60 us) are met there. The run's logs hold the
-output current only, so the part of the circuit that sets the slow recovery
-is not resolved by them. No CI corner joins ss with bcs passives, so the
-case is seen only here.
+Every row that binds at every corner is met at the three crossings. At
+slow_bcs, where the first cut's phase margin (43.0 deg) and code step
+(5.63 us) missed, the larger mirror gives 54.4 deg and 3.15 us. Code 1's
+start-up at slow_bcs took 5.28 us in the earlier run at commit 2a57eca, with
+the SUM clamp at an eighth of its replica, and 4.13 us here, with the clamp
+at a quarter (design failures, 3.15).
 
 The row stack_margin is budgeted at the slow corner only, where the output
 sits at 0.3 V with the least room, and at slow_bcs it reads 32.0 mV. At
-both fast corners it misses: with IOUTA at 0.3 V and full scale, the top
-segment of the source stack is 35.4 mV and the cascode 1.0 to 1.2 mV below
-their saturation voltages. The margins are the same at 1.08 and 1.32 V and
-with the passives at either end, because the stack's room is set by the
+both fast corners, with IOUTA at 0.3 V and full scale, the top segment of
+the source stack is 35.4 mV and the cascode 1.0 to 1.2 mV below their
+saturation voltages. The margins are the same at 1.08 and 1.32 V and with
+the passives at either end, because the stack's room is set by the
 output's 0.3 V and by VBNC, not by the supply, and the ff devices at 85 C
 carry the largest full scale (9.67 uA, twice the 4.78 uA of slow_bcs). The
 swing row still holds at ff and 85 C, at 1.38% with the supply at 1.08 V
@@ -327,30 +319,30 @@ the swing row, and at fast_wcs it gives ff, 85 C and wcs passives at
 The gate drive's margin is the smaller of the margins of the OTA's output
 pair, the PMOS above the mirror gate and the NMOS below, and the NMOS sets
 it at every crossing corner. It is 57.4 and 57.3 mV at the fast corners and
-277.6 mV at slow_bcs, while the PMOS keeps 254, 394 and 288 mV at
+277.6 mV at slow_bcs, while the PMOS keeps 255, 395 and 288 mV at
 fast_1v08, slow_bcs and fast_wcs.
 
 The supply current row (iq) binds at the typical corner only. At ff and
 85 C it reads 8.2 to 8.4 uA, because the bias branches follow the
 reference, and the full scale at 85 C is about 55% above its value at 27 C,
-where the trim code is chosen (testmode bench, same runs). The pedestals of
-the four mirror stacks, 3 LSB each, add about 0.9 uA at that corner.
+where the trim code is chosen. The pedestals of the four mirror stacks,
+3.2 LSB each, add about 0.9 uA at that corner.
 
 At both fast corners the startup bench's peak over the final current of
-code 1 is 166.6 and 162.3, and code 127 at fast_1v08 reads 1.64. All three
-come from a peak of 16.0 uA at time zero, with the supply still at 0 V. The
-receiver's 0.6 V then reaches each branch node through the PMOS of the test
-mux's normal gate, whose gate is at 0 V, and the branch's pedestal PMOS
-conduct it backwards into the unpowered supply. At that operating point the
-supply source takes 63 uA from the three pins and the pad. A separate
+code 1 is 163 and 159, and code 127 at fast_1v08 reads 1.64. All three
+come from a peak of about 16 uA at time zero, with the supply still at
+0 V. The receiver's 0.6 V then reaches each branch node through the PMOS of
+the test mux's normal gate, whose gate is at 0 V, and the drain junctions
+of the branch's pedestal PMOS conduct it into the unpowered supply. An
 operating point of the test mux's schematic with the three pedestal devices
 alone (ff, 85 C, supply at 0 V) gives 15.9 uA a pin, and 1.4 uA without
 them. The current falls as the supply rises and is under 0.1 uA by 5.5 us,
 before the loop starts. Code 127 peaks at 1.75 times its final current at
-fast_wcs (10.0 us) and at 3.26 times at slow_bcs (12.1 us), which is the
-start-up overshoot of section 3.6.
+fast_wcs and at 3.26 times at slow_bcs, which is the start-up overshoot of
+section 3.6.
 
-The three corners took 54 minutes of CPU time in all (each run's time from
-its log, one thread a run): 19.1 minutes at fast_1v08, 18.8 at slow_bcs and
-16.4 at fast_wcs. Make ran the corners one after another, two runs at a
-time, in 30 minutes of wall time (18:26 to 18:56 on 2026-12-21).
+The three corners took 56 minutes of CPU time in all (each run's time from
+its files, one thread a run): 18.5 minutes at fast_1v08, 20.3 at slow_bcs
+and 16.9 at fast_wcs. Make ran the corners one after another, two runs at
+a time, in 31 minutes of wall time (19:03 to 19:34 on 2026-12-21), while
+other runs shared the machine.

@@ -240,7 +240,14 @@ that failed, its cause and the fix that went into the design.
    settled in 5.04 us. Mirrored at one half, the step from 0 to 127 took
    4.73 us and start-up 4.14 us at slow. A doubled pull-up aid or OTA
    tail gained 0.1 to 0.2 us at slow for up to 0.24 uA of supply current
-   and was not taken.
+   and was not taken. At slow with the passives at bcs, code 1 still
+   settled 5.28 us after the ramp (crossing run at 2a57eca), after a slow
+   second overshoot while SUM came back from below VSUM. With the clamp at
+   a quarter of its replica instead of an eighth, it engages 40 mV below
+   VSUM instead of 60 mV and carries about 2.5 nA in regulation, a constant
+   part of the pedestal. Start-up then took 4.13 us at slow_bcs and
+   4.01 us at slow, and a keeper of 3.5 Mohm instead of 5 Mohm, which
+   gave 4.22 us there, was not needed.
 
 3.16 Output stack margins at 0.3 V
    With stacks of seven 50 um segments, at slow and full scale with the
@@ -423,6 +430,14 @@ that failed, its cause and the fix that went into the design.
    sample 7 included, finished (DNL 0.08 to 0.33 LSB, INL 0.16 to
    0.44 LSB), so that case was not searched further.
 
+4.16 Reference start-up at steps of 2 us
+   On the three-branch mirror, the slow run of the reference start-up bench
+   stopped with "timestep too small" at 0.614 ms of its 1 ms ramp, where the
+   whole circuit wakes, in the CI run of 44612fb. The same run passed with
+   steps of 0.5 us and of 0.2 us, both reading von 0.707 V, and still
+   stopped with steps of 1 us. Fix: the bench steps its ramp at up to
+   0.5 us again, as before design failures 6.5.
+
 5. Unit array
 =============
 
@@ -539,3 +554,18 @@ that failed, its cause and the fix that went into the design.
    part, then went from steps of 0.5 us to 2 us over its 1 ms ramp: von
    moved by under 0.1 mV at every corner, the start-up fault still reads
    1.3116 V at slow, and a run takes 20 to 25 s instead of 33 s.
+
+6.6 CI time with the third branch
+   The CI run of 44612fb took 2097 s on 8 cores. Its rows took 1486 s,
+   with 11,490 s of run time, and its faults 601 s after them, of which the
+   test-mode fault of branch C took 600 s. signoff shares its cores among the
+   faults, so that fault's nine test-mode runs went two at a time on an
+   otherwise idle machine. The test-mode bench made five power-ups a run,
+   one in normal mode and one for each select, and the linearity bench
+   powered up for 30 us before its sweep. Fix: the whole circuit's
+   configuration runs with twice the cores, the test-mode bench makes four
+   power-ups, all in test mode, and reads every pin with SEL 11 (every test
+   gate off, as in normal mode). A power-up of 20 us instead of 30 us before
+   the linearity sweep was tried and dropped: on the slow draw its restart
+   check read up to 0.072 LSB against its limit of 0.1 LSB, where 30 us
+   reads about 0.01 LSB.
