@@ -11,13 +11,15 @@ argbiasdac design notes
 =========
 
 argbiasdac sinks a 7-bit programmable bias current (50 nA LSB, 6.35 uA full
-scale) into each of two output pins. A beta-multiplier reference with a 4-bit
-trim sets 1 uA and feeds 2 uA into a PMOS master of 40 unit sources. The
-master biases 127 unit sources, grouped by bit, each under its own cascode.
-Steering switches send each bit group to SUM or to DUMP. SUM is the input of
-an NMOS mirror whose shared gate is driven by a small OTA that holds SUM at
-VSUM, and two cascoded 1:1 output branches copy the current to IOUTA and
-IOUTB through a transmission-gate test mux.
+scale) into each of three output pins. A beta-multiplier reference with a
+4-bit trim sets 1 uA and feeds 2 uA into a PMOS master of 40 unit sources.
+The master biases 127 unit sources, grouped by bit, each under its own
+cascode. Steering switches send each bit group to SUM or to DUMP. SUM is the
+input of an NMOS mirror whose shared gate is driven by a small OTA that holds
+SUM at VSUM, and three cascoded 1:1 output branches copy the current to
+IOUTA, IOUTB and IOUTC through a transmission-gate test mux. Every mirror
+stack also carries a pedestal of 3.2 LSB, which a matched source returns at
+each branch (section 3.5).
 
 Every inversion coefficient (IC) below is the device's current divided by
 its W/L and by the kit's current per square at IC = 1, which was measured
@@ -30,10 +32,11 @@ for sg13_lv_pmos and 0.65, 0.73 and 0.80 uA for sg13_lv_nmos at the slow
 
 The table gives each device of the unit, the master, the cascodes and the
 output mirror, with its IC at the typical corner and at the corners that
-bound it. The output mirror is given at full scale, where the trimmed
-current is 4.66, 6.30 and 9.77 uA at slow, typical and fast (top bench,
-extracted array, CI run of 2026-12-21); the ICs come from the first cut's
-schematic operating points.
+bound it. The output mirror is given at full scale with its pedestal, where
+the trimmed current is 4.66, 6.30 and 9.78 uA at slow, typical and fast
+(model bench, extracted array, CI run of 1340237) and the pedestal 0.12,
+0.16 and 0.25 uA. A stack of five segments counts as one device of W/L
+70 / 0.9 um.
 
 ======================== ============ ========= ======= ======= ======= =====================================
 Device                   W / L (um)   Current   IC slow IC tt   IC fast Bound that sets it
@@ -43,16 +46,19 @@ Unit cascode             1.0 / 0.8    50 nA     0.19    0.20    0.23    start-up
 Master source (x40)      0.72 / 8.6   2 uA      2.8     2.9     3.4     same as the unit, so they track
 Master cascode (x40)     1.0 / 0.8    2 uA      0.19    0.20    0.23    same as the unit cascode
 Steering switch (unit)   1.0 / 1.2    50 nA     0.28    0.29    0.34    source near 0.5 V, cascode headroom
-Mirror source            25 / 7x0.18  full sc.  0.36    0.44    0.62    compliance and leakage at fast
-Mirror cascode           54 / 0.5     full sc.  0.07    0.08    0.11    compliance at 0.3 V when slow
+Mirror source (x4)       70 / 5x0.18  full sc.  0.09    0.11    0.16    match: WL 63 um2 for INL
+Mirror cascode (x4)      54 / 0.5     full sc.  0.07    0.08    0.12    compliance at 0.3 V when slow
+Pedestal source (x4)     0.5 / 4, m16 160 nA    0.38    0.40    0.46    output resistance over the swing
 Reference 1x device      9 / 4, m 4   1 uA      0.13    0.15    0.21    weak inversion for UT ln 8
 ======================== ============ ========= ======= ======= ======= =====================================
 
 The unit currents scale with the reference, which is 24% low at -20 C and
 52% high at 85 C with the 27 C trim code, so the IC at each corner includes
 that drift. The 8x device of the reference pair runs at one eighth of the 1x
-device's IC. The plan sized the mirror source for IC 0.5 at 8.7 uA, but the
-hot full scale came out at 9.77 uA, so its IC at fast is 0.62.
+device's IC. The first cut's mirror sources (25 / 7x0.18 um, 31.5 um2) ran
+at IC 0.36, 0.44 and 0.62. The present stacks have twice the gate area and
+a quarter of that IC, which lowers their saturation voltage and the change
+of gm/I from code 1 to full scale.
 
 3. Trades
 =========
@@ -70,59 +76,143 @@ hot full scale came out at 9.77 uA, so its IC at fast is 0.62.
    is 0.23 V against a saturation voltage near 0.15 V, and the cascode has
    far more. The steering switch saturates with its source near 0.5 V, set
    by its gate at VSS, which is why the switch runs at IC 0.3. The output
-   stack is the tight one. At 0.3 V on IOUTA the test mux drops about 10 mV,
-   and the mirror source and cascode share the rest. At slow and full scale
-   the source keeps 21 mV and the cascode 17.5 mV above saturation, short of
-   the plan's 30 mV each, while the full scale moves 0.64% over 0.3 to 0.9 V
-   (swing bench, slow, extracted array, CI run of 2026-12-21). More margin would need a lower IC, that
-   is more W/L, which leaks more at fast.
+   stack is the tight one. With IOUTA at 0.3 V, slow and full scale, the
+   mux's normal gates (20 um NMOS and PMOS) drop about 1 mV, and the
+   cascode keeps 32.3 mV and the source stack's top segment 32.6 mV above
+   the model's saturation voltage (row stack_margin, headroom bench, slow,
+   CI run of 1340237). The margins come from five segments of 70 um in
+   each stack, whose lower segments drop less than seven of 50 um, and
+   from a VBNC generator one segment shorter, which moves 6 mV from the
+   source to the cascode (design failures, 3.16). Full scale then moves
+   0.92% over 0.3 to 0.9 V at slow and 1.38% at fast and 1.08 V (rows swing
+   and swing_fast_low_supply, same run), where the pedestal's own sources
+   add about 0.1%.
 
 3.3 Leakage at fast against compliance
    At ff and 85 C a long mirror source of W/L 21 leaks about 150 nA at
    VGS = 0, more than code 1 (69 nA). The sources are therefore stacks of
-   seven segments of L 0.18 um, where the kit's threshold is higher, giving
-   W/L 19.8 and 31.5 um2 of gate. Code 0 gave 6.7 nA at fast in a block
-   run (schematic); in the whole circuit, with the SUM keeper and the
-   switches' leakage, it gives 25 nA, and the first three steps lie within
-   0.172 LSB of the endpoint LSB (row low_codes, fast, extracted array, CI
-   run of 2026-12-21).
+   short segments of L 0.18 um, where the kit's threshold is higher. Each
+   stack of five 70 um segments leaks about 12 nA at VGS = 0 at fast, but
+   the pedestal keeps every stack at 3.2 LSB or more, so the mirror gate
+   never falls to VSS and the leakage is only part of the regulated
+   current. The first three steps lie within 0.107 LSB of the endpoint LSB
+   on every mismatch sample (row low_codes, worst at fast sample 12, CI run
+   of 1340237).
 
 3.4 Start-up time
    VBP carries the gates of 167 unit sources, about 1040 um2. The master is
    fed 2 uA (1.5 uA at -20 C) and settles within the 10 us ramp. The
    cascodes stay under 1 um2 each so that VBPC is light, and VBPC has a
    0.6 pF capacitor to VSS so that it rises from below. The output settles
-   3.69 us after the end of the ramp at slow, the worse of codes 1 and 127
-   (startup bench, slow, extracted array, CI run of 2026-12-21).
+   4.01 us after the end of the ramp at slow, code 1 being the later (row
+   startup, CI run of 1340237).
 
 3.5 Mirror matching against loop speed
-   Each branch copies SUM through its own source stack, so a threshold
-   mismatch of about 1 mV between the input stack and a branch's stack
-   (7 x 25 / 0.18 um, 31.5 um2) gives a gain error of about 4% at code 1,
-   in weak inversion, and less at full scale, where the sources approach
-   IC 1 at slow. The gain then drifts along the codes and the branch's INL
-   bows: a Monte Carlo of two stacks at ss and -20 C moves the ratio at
-   4.7 uA against 37 nA with a sigma of 1.21%, about 0.4 LSB of INL a
-   sigma. Twice the gate area halves that, but doubles the mirror gate's
-   capacitance, which the SUM loop's code-step settling at slow (4.95 us,
-   limit 5 us) cannot take without new compensation (design failures,
-   3.12). The sign-off draw at slow reaches 1.005 LSB on one branch of one
-   sample (linearity, extracted array, CI run of 2026-12-21).
+   Each branch copies SUM through its own source stack, and the threshold
+   mismatch between the input stack and a branch's stack gives a gain error
+   that is largest in weak inversion at low codes and smaller at full
+   scale, so each branch's INL bows along the codes. The first cut's stacks
+   of 31.5 um2 left INL at 1.005 LSB on one sample (design failures, 3.12).
+   Every stack now has 63 um2 of gate, which halves the threshold term and
+   cuts the full-scale IC to a quarter, and a fourth stack, branch C's,
+   shares the gate. The gate then carries 1.95 pF at slow and low codes and
+   2.3 pF at full scale (AC at the gate of the four stacks, schematic),
+   about 2.8 times the first cut's, which scaled by gate area is near
+   0.7 pF.
+
+   The OTA drives the gate, a Miller capacitor (0.15 pF with 1.1 Mohm) runs
+   from SUM to the gate, and the loop's second pole lies near
+   gm_in / (C_g + C_SUM), gm_in being the input stack's transconductance.
+   At code 1 and slow the input stack's 37 nA gives 1.3 uS, so the larger
+   gate alone would put that pole near 0.6 Mrad/s (100 kHz), where no
+   compensation lets code 1 settle within 5 us. A PMOS source of 160 nA
+   (3.2 LSB, mirrored from IBOTA, so it follows the reference) therefore
+   feeds SUM, and an equal source feeds each branch's cascode drain. Every
+   stack carries the code's current plus this pedestal, while each pin
+   carries the code's current alone. The pedestal is sized from the gate,
+   (I_ped + I_LSB) / I_LSB at least C_g / C_g,first cut, so that the
+   second pole does not fall as the gate grows. At code 1 and slow the
+   input stack runs at 159 nA, gm_in is 5.6 uS and the second pole moves to
+   about 2.5 Mrad/s (400 kHz). The following table gives the hand estimate
+   of that pole beside the loop's crossover and phase margin from the
+   stability bench (CI run of 1340237).
+
+   ====== ==== ======== ======= ================ ========= ============
+   Corner Code gm_in    C_g     Second pole,     Crossover Phase margin
+                                hand estimate
+   ====== ==== ======== ======= ================ ========= ============
+   slow   1    5.6 uS   1.95 pF 400 kHz          247 kHz   69.2 deg
+   slow   127  150 uS   2.3 pF  10 MHz           1.11 MHz  82.8 deg
+   fast   1    7.7 uS   2.1 pF  540 kHz          479 kHz   68.9 deg
+   fast   127  230 uS   2.4 pF  14 MHz           2.41 MHz  94.1 deg
+   ====== ==== ======== ======= ================ ========= ============
+
+   At tt the margin is 64.1 deg at code 1 (327 kHz) and 86.4 deg at code
+   127, and at ss with bcs passives, where the first cut had 43 deg, it is
+   54.4 deg (section 7). Because the stacks never leave regulation, code 0
+   is no longer a dead state: the first step carries neither the OTA's
+   offset nor the keeper's current (design review, finding 24), and code 0
+   at fast no longer depends on the stacks' leakage. The only offset at
+   code 0 is the mismatch of a branch's pedestal source against the
+   input's, near 2 nA a sigma at slow. The pedestal costs 0.64 uA of supply
+   current at tt (row iq, 5.46 uA at tt) and about 0.1% of the swing row,
+   and its sources are 0.5 / 4 um at m = 16 for their output resistance.
+
+   After a step from 127 to 0 the input stack still sinks full scale, SUM
+   falls to VSS, and with the larger gate the pins went negative for some
+   microseconds. An NMOS clamp from VDD to SUM, biased by a replica on VSUM
+   four times its size, turns on once SUM falls about 40 mV below VSUM,
+   and half of its current pulls the gate down. The gate then falls only
+   while the input stack sinks more than the array gives, and the pull-down
+   stops by itself. In regulation the clamp carries about 2.5 nA, a
+   constant part of the pedestal. Code steps settle within 4.71 us at slow,
+   the step from 0 to 127 being the longest, 3.27 us at tt and 1.85 us at
+   fast (row code_step, CI run of 1340237), and INL is at most 0.578 LSB
+   on the sign-off draw.
+
+   The options set aside are given in the following table with their
+   trades.
+
+   =============================== ===================================================
+   Option                          Trade
+   =============================== ===================================================
+   Source follower in front of the A symmetrical OTA reached the follower's gate
+   gate, behind an OTA output that (0.92 V at slow and full scale, against a
+   reaches near VDD                ceiling near 0.98 V), but the follower sits inside
+                                   the Miller loop, whose local crossover is near
+                                   gm_in / C_SUM, about 600 Mrad/s at code 127. Its
+                                   pole would need about ten times the output current,
+                                   and block runs oscillated at low codes and rang at
+                                   high ones (design failures, 3.13 and 3.14).
+   Compensation scheduled by the   Bias or Miller network switched by the MSBs speeds
+   code                            the high codes, but cannot move the code-1 pole
+                                   gm_in / (C_g + C_SUM), near 100 kHz at slow.
+   Pedestal of 3.2 LSB (chosen)    0.64 uA of supply current at tt, 0.1% of swing, an
+                                   offset at code 0 of the pedestals' mismatch, and
+                                   the pins' drain junctions into an unpowered supply
+                                   (section 3.6).
+   =============================== ===================================================
 
 3.6 Start-up overshoot
    At slow the reference starts near the end of the supply ramp, when the
    mirror gate is still low. The array's full current then charges SUM and
-   the bit lines to within 0.1 V of VDD (0.98 V at 9.2 us, code 127), which
-   takes the array's switches and cascodes out of saturation, and the OTA,
-   at its rail, raises the mirror gate past its final value while the
-   mirror draws that charge back out. The output overshoots once to 2.8
-   times its final current (13.2 uA at 9.7 us), carries 2.8 pC above its
-   final value and stays above 110% for 1.1 us, until 0.5 us after the ramp
-   ends (startup bench, slow, extracted array, code 127, a run of the
-   same circuit before the CI run; the CI run gives a peak of 2.84 times). The receiver is
-   powering up over the same ramp, so the pulse is harmless to it; the
-   loop itself does not ring, and the output settles within 10% 3.69 us
-   after the ramp.
+   the bit lines to near VDD, which takes the array's switches and
+   cascodes out of saturation, and the OTA, at its rail, raises the mirror
+   gate past its final value while the mirror draws that charge back out.
+   At code 127 the output peaks at 3.34 times its final current at slow,
+   2.70 at tt and 1.69 at fast (startup bench, CI run of 1340237). Before
+   the loop takes over, each pin sources its branch's pedestal, about
+   0.1 uA, and at code 1 the peak then reaches 21 times the final 38 nA at
+   slow, once, before the output settles 4.01 us after the ramp. The
+   receiver is powering up over the same ramp.
+
+   While the supply is still at 0 V, a receiver that already holds its pin
+   at 0.6 V drives the branch node through the PMOS of the mux's normal
+   gate, and the drain junctions of the branch's pedestal PMOS conduct into
+   the unpowered supply: about 8.5 uA a pin at tt and 16 uA at ff and
+   85 C, against 20 nA to 1.4 uA with the mux alone. The startup bench's
+   peaks of code 1 at tt and fast (154 and 161 times the final current)
+   are this current at time zero. It stops once VDD rises above the pins.
 
 4. Reference and trim
 =====================
@@ -155,7 +245,9 @@ stability bench does this for its AC analysis, the trim search for its 16
 windows, and the linearity bench for its sweep of the 128 codes.
 
 Transients over the supply ramp keep reltol at 1e-4 and their step at
-0.1 us or less, held by a source of breakpoints in the harness. The trim
+0.1 us or less, held by a source of breakpoints in the harness that only a
+power-up carries (design failures, 4.15). The reference start-up bench,
+whose ramp lasts 1 ms, steps at up to 0.5 us (4.16). The trim
 search's windows and the linearity sweep, which start from a saved state,
 run at reltol 1e-3 and trtol 56 with steps of up to 1 us; on slow sample 7
 of the sign-off draw this read within 0.0003 LSB of reltol 1e-4 at a fifth
