@@ -35,6 +35,12 @@ rtrim1 trim1_drive TRIM1 10k
 rtrim2 trim2_drive TRIM2 10k
 rtrim3 trim3_drive TRIM3 10k
 
+* enable, a gate on VDD behind 10 kohm; a deck steps its level with a PWL
+.param en_level = 1
+ven_select en_select 0 {en_level}
+ben en_drive 0 v = v(VDD) * v(en_select)
+ren en_drive EN 10k
+
 * integrator side: DUMP tied to VSS, receivers at 0.6 V
 vdump DUMP 0 0
 vloada loada 0 0.6

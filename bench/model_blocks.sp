@@ -29,9 +29,12 @@ rtrim2 trim2_drive TRIM2 10k
 rtrim3 trim3_drive TRIM3 10k
 rcode  CODE VDD 10k
 
+* enable tied high behind 10 kohm
+ren EN VDD 10k
+
 * bias
-xreference    VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 IREF_CB VBP reference
-xcascode_bias VDD 0 IREF_CB VBPC VBNC VSUM IBOTA cascode_bias
+xreference    VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 IREF_CB VBP EN reference
+xcascode_bias VDD 0 IREF_CB VBPC VBNC VSUM IBOTA EN cascode_bias
 
 * array and bit meters
 xdac_array VDD VBP VBPC ARRAY0 ARRAY1 ARRAY2 ARRAY3 ARRAY4 ARRAY5 ARRAY6 dac_array
@@ -47,7 +50,7 @@ vmeter6 ARRAY6 BIT6 0
 xdac_switch VDD 0 CODE CODE CODE CODE CODE CODE CODE
 +           BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 SWITCHED DUMP dac_switch
 vmeter_sum SWITCHED SUM 0
-xoutput_mirror VDD 0 SUM VBNC VSUM IBOTA BRA BRB BRC output_mirror
+xoutput_mirror VDD 0 SUM VBNC VSUM IBOTA BRA BRB BRC EN output_mirror
 vdump DUMP 0 0
 
 * receivers

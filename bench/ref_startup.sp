@@ -8,7 +8,7 @@
 
 * whole circuit, with meters in the reference's two output lines
 xdut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
-+ TEST SEL0 SEL1 IOUTA IOUTB IOUTC PAD DUMP reference_cb load_cb reference_dac load_dac
++ TEST SEL0 SEL1 IOUTA IOUTB IOUTC PAD DUMP EN reference_cb load_cb reference_dac load_dac
 + VSUM VSUM argbiasdac_core
 vmeter_dac load_dac reference_dac 0
 vmeter_cb  load_cb  reference_cb  0

@@ -14,7 +14,7 @@
 .include static_pins.spice
 
 xdut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
-+ TEST SEL0 SEL1 IOUTA IOUTB IOUTC PAD DUMP IREF_CB IREF_CB IREF_DAC IREF_DAC VSUM VSUM_OTA
++ TEST SEL0 SEL1 IOUTA IOUTB IOUTC PAD DUMP EN IREF_CB IREF_CB IREF_DAC IREF_DAC VSUM VSUM_OTA
 + argbiasdac_core
 vinject VSUM_OTA VSUM dc 0 ac 0
 

@@ -12,12 +12,12 @@
 * reference currents or break the mirror's loop. argbiasdac joins them.
 
 .subckt argbiasdac_core VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3
-+ CODE4 CODE5 CODE6 TEST SEL0 SEL1 IOUTA IOUTB IOUTC PAD DUMP
++ CODE4 CODE5 CODE6 TEST SEL0 SEL1 IOUTA IOUTB IOUTC PAD DUMP EN
 + IREF_CB IREF_CB_LOAD IREF_DAC VBP VSUM VSUM_OTA
 
 * reference and bias
-xreference    VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 IREF_CB IREF_DAC reference
-xcascode_bias VDD VSS IREF_CB_LOAD VBPC VBNC VSUM IBOTA cascode_bias
+xreference    VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 IREF_CB IREF_DAC EN reference
+xcascode_bias VDD VSS IREF_CB_LOAD VBPC VBNC VSUM IBOTA EN cascode_bias
 
 * unit array and steering
 xdac_array    VDD VBP VBPC BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 dac_array
@@ -25,7 +25,7 @@ xdac_switch   VDD VSS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 +             BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 SUM DUMP dac_switch
 
 * output branches and test routing
-xoutput_mirror VDD VSS SUM VBNC VSUM_OTA IBOTA BRA BRB BRC output_mirror
+xoutput_mirror VDD VSS SUM VBNC VSUM_OTA IBOTA BRA BRB BRC EN output_mirror
 xtest_mux      VDD VSS TEST SEL0 SEL1 BRA BRB BRC IOUTA IOUTB IOUTC PAD test_mux
 
 * estimated wiring of the undrawn blocks
@@ -39,10 +39,10 @@ xwires VSS IREF_CB_LOAD VBP VBPC VBNC VSUM IBOTA BIT0 BIT1 BIT2 BIT3 BIT4 BIT5
 * -----------------------------------------------------------------------------
 
 .subckt argbiasdac VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3
-+ CODE4 CODE5 CODE6 TEST SEL0 SEL1 IOUTA IOUTB IOUTC PAD DUMP
++ CODE4 CODE5 CODE6 TEST SEL0 SEL1 IOUTA IOUTB IOUTC PAD DUMP EN
 
 xcore VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
-+     TEST SEL0 SEL1 IOUTA IOUTB IOUTC PAD DUMP IREF_CB IREF_CB IREF_DAC IREF_DAC
++     TEST SEL0 SEL1 IOUTA IOUTB IOUTC PAD DUMP EN IREF_CB IREF_CB IREF_DAC IREF_DAC
 +     VSUM VSUM
 +     argbiasdac_core
 

@@ -161,7 +161,7 @@ T {VBPC: unit replica under cascode replica diode
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M24 l=20.6u w=0.72u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 1 {name=l93 lab=xs1}
 C {lab_pin.sym} 1280 0 0 0 {name=l94 lab=VBPC}
-C {lab_pin.sym} 1320 -30 0 1 {name=l95 lab=VDD}
+C {lab_pin.sym} 1320 -30 0 1 {name=l95 lab=xt}
 C {lab_pin.sym} 1320 0 0 1 {name=l96 lab=VDD}
 T {unit replica in triode, VSD 0.2 V slow: 3 x 20.6 um in series
 stands for one 60 um device, whose model drives a weakly-on drain
@@ -188,3 +188,59 @@ C {sg13g2_pr/cap_cmim.sym} 1300 260 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 
 C {lab_pin.sym} 1300 230 0 1 {name=l101 lab=VBPC}
 C {lab_pin.sym} 1300 290 0 1 {name=l102 lab=VSS}
 T {0.6 pF to VSS: VBPC rises from below at power-up} 1330 250 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -20 0 0 {name=p8 lab=EN}
+T {Power-down: EN low holds every line
+-----------------------------------} 2300 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MEP l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -30 0 1 {name=l111 lab=VDD}
+C {lab_pin.sym} 2280 0 0 0 {name=l112 lab=EN}
+C {lab_pin.sym} 2320 30 0 1 {name=l113 lab=ENB}
+C {lab_pin.sym} 2320 0 0 1 {name=l114 lab=VDD}
+T {EN inverter} 2340 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 150 0 0 {name=MEN l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 120 0 1 {name=l115 lab=ENB}
+C {lab_pin.sym} 2280 150 0 0 {name=l116 lab=EN}
+C {lab_pin.sym} 2320 180 0 1 {name=l117 lab=VSS}
+C {lab_pin.sym} 2320 150 0 1 {name=l118 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2750 0 0 0 {name=MSE l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2770 -30 0 1 {name=l119 lab=VDD}
+C {lab_pin.sym} 2730 0 0 0 {name=l120 lab=ENB}
+C {lab_pin.sym} 2770 30 0 1 {name=l121 lab=xt}
+C {lab_pin.sym} 2770 0 0 1 {name=l122 lab=VDD}
+T {cuts the VBPC replica asleep} 2790 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2750 150 0 0 {name=MCPC l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2770 120 0 1 {name=l123 lab=VBPC}
+C {lab_pin.sym} 2730 150 0 0 {name=l124 lab=ENB}
+C {lab_pin.sym} 2770 180 0 1 {name=l125 lab=VSS}
+C {lab_pin.sym} 2770 150 0 1 {name=l126 lab=VSS}
+T {VBPC from below} 2790 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=MCCB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -30 0 1 {name=l127 lab=VDD}
+C {lab_pin.sym} 3180 0 0 0 {name=l128 lab=EN}
+C {lab_pin.sym} 3220 30 0 1 {name=l129 lab=IREF_CB}
+C {lab_pin.sym} 3220 0 0 1 {name=l130 lab=VDD}
+T {IREF_CB from above} 3240 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 150 0 0 {name=MCOT l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 120 0 1 {name=l131 lab=VDD}
+C {lab_pin.sym} 3180 150 0 0 {name=l132 lab=EN}
+C {lab_pin.sym} 3220 180 0 1 {name=l133 lab=IBOTA}
+C {lab_pin.sym} 3220 150 0 1 {name=l134 lab=VDD}
+T {IBOTA from above} 3240 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3650 0 0 0 {name=MCNC l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3670 -30 0 1 {name=l135 lab=VBNC}
+C {lab_pin.sym} 3630 0 0 0 {name=l136 lab=ENB}
+C {lab_pin.sym} 3670 30 0 1 {name=l137 lab=VSS}
+C {lab_pin.sym} 3670 0 0 1 {name=l138 lab=VSS}
+T {VBNC from below} 3690 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3650 150 0 0 {name=MCSM l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3670 120 0 1 {name=l139 lab=VSUM}
+C {lab_pin.sym} 3630 150 0 0 {name=l140 lab=ENB}
+C {lab_pin.sym} 3670 180 0 1 {name=l141 lab=VSS}
+C {lab_pin.sym} 3670 150 0 1 {name=l142 lab=VSS}
+T {VSUM from below} 3690 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 0 0 0 {name=MCRF l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4120 -30 0 1 {name=l143 lab=nref}
+C {lab_pin.sym} 4080 0 0 0 {name=l144 lab=ENB}
+C {lab_pin.sym} 4120 30 0 1 {name=l145 lab=VSS}
+C {lab_pin.sym} 4120 0 0 1 {name=l146 lab=VSS}
+T {nref from below} 4140 -10 0 0 0.2 0.2 {}

@@ -452,3 +452,47 @@ C {lab_pin.sym} 3380 1400 0 0 {name=l6025 lab=kd}
 C {lab_pin.sym} 3420 1430 0 1 {name=l6026 lab=VSS}
 C {lab_pin.sym} 3420 1400 0 1 {name=l6027 lab=VSS}
 T {pulls ng down by half the clamp current} 3440 1440 0 0 0.2 0.2 {}
+C {ipin.sym} -400 20 0 0 {name=p10 lab=EN}
+T {Power-down: EN low holds every line
+-----------------------------------} 4100 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 0 0 0 {name=MEP l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4120 -30 0 1 {name=l6028 lab=VDD}
+C {lab_pin.sym} 4080 0 0 0 {name=l6029 lab=EN}
+C {lab_pin.sym} 4120 30 0 1 {name=l6030 lab=ENB}
+C {lab_pin.sym} 4120 0 0 1 {name=l6031 lab=VDD}
+T {EN inverter} 4140 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 150 0 0 {name=MEN l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4120 120 0 1 {name=l6032 lab=ENB}
+C {lab_pin.sym} 4080 150 0 0 {name=l6033 lab=EN}
+C {lab_pin.sym} 4120 180 0 1 {name=l6034 lab=VSS}
+C {lab_pin.sym} 4120 150 0 1 {name=l6035 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4550 0 0 0 {name=MCNG l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4570 -30 0 1 {name=l6036 lab=ng}
+C {lab_pin.sym} 4530 0 0 0 {name=l6037 lab=ENB}
+C {lab_pin.sym} 4570 30 0 1 {name=l6038 lab=VSS}
+C {lab_pin.sym} 4570 0 0 1 {name=l6039 lab=VSS}
+T {mirror gate from below} 4590 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4550 150 0 0 {name=MCSM l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4570 120 0 1 {name=l6040 lab=SUM}
+C {lab_pin.sym} 4530 150 0 0 {name=l6041 lab=ENB}
+C {lab_pin.sym} 4570 180 0 1 {name=l6042 lab=VSS}
+C {lab_pin.sym} 4570 150 0 1 {name=l6043 lab=VSS}
+T {SUM from below} 4590 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 0 0 0 {name=MCD1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5020 -30 0 1 {name=l6044 lab=d1}
+C {lab_pin.sym} 4980 0 0 0 {name=l6045 lab=ENB}
+C {lab_pin.sym} 5020 30 0 1 {name=l6046 lab=VSS}
+C {lab_pin.sym} 5020 0 0 1 {name=l6047 lab=VSS}
+T {OTA load held} 5040 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 150 0 0 {name=MCWU l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5020 120 0 1 {name=l6048 lab=wu}
+C {lab_pin.sym} 4980 150 0 0 {name=l6049 lab=ENB}
+C {lab_pin.sym} 5020 180 0 1 {name=l6050 lab=VSS}
+C {lab_pin.sym} 5020 150 0 1 {name=l6051 lab=VSS}
+T {pull-up aid held off} 5040 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5450 0 0 0 {name=MCWD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5470 -30 0 1 {name=l6052 lab=VDD}
+C {lab_pin.sym} 5430 0 0 0 {name=l6053 lab=EN}
+C {lab_pin.sym} 5470 30 0 1 {name=l6054 lab=wd}
+C {lab_pin.sym} 5470 0 0 1 {name=l6055 lab=VDD}
+T {pull-down aid held off} 5490 -10 0 0 0.2 0.2 {}

@@ -107,7 +107,7 @@ T {start-up} 2000 -1300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -1180 0 0 {name=MSU1 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -1150 0 1 {name=l57 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 1980 -1180 0 0 {name=l58 sig_type=std_logic lab=VNC}
-C {lab_pin.sym} 2020 -1210 0 1 {name=l59 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 -1210 0 1 {name=l59 sig_type=std_logic lab=SUS}
 C {lab_pin.sym} 2020 -1180 0 1 {name=l60 sig_type=std_logic lab=VDD}
 T {weak pull-up, 30 nA once started} 2090 -1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -1030 0 0 {name=MSU2 l=4u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -116,18 +116,18 @@ C {lab_pin.sym} 1980 -1030 0 0 {name=l62 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 2020 -1000 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 -1030 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {one MN1 unit, outpulls MSU1} 2090 -1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -1180 0 0 {name=MSU3 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -1180 0 0 {name=MSU3 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -1210 0 1 {name=l65 sig_type=std_logic lab=VPG}
 C {lab_pin.sym} 2480 -1180 0 0 {name=l66 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 2520 -1150 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2520 -1180 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {small gate, low leakage hot} 2590 -1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -1030 0 0 {name=MSU4 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak pull: VGN settles without overshoot} 2590 -1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -1030 0 0 {name=MSU4 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -1060 0 1 {name=l69 sig_type=std_logic lab=VPC}
 C {lab_pin.sym} 2480 -1030 0 0 {name=l70 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 2520 -1000 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2520 -1030 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {small gate, low leakage hot} 2590 -1040 0 0 0.2 0.2 {}
+T {weak pull, small gate} 2590 -1040 0 0 0.2 0.2 {}
 T {source resistor and trim} 0 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 -380 0 0 {name=RB0 w=0.725u l=0.96u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -410 0 1 {name=l73 sig_type=std_logic lab=S8}
@@ -306,3 +306,107 @@ C {lab_pin.sym} 2380 70 0 0 {name=l160 sig_type=std_logic lab=TRIM3}
 C {lab_pin.sym} 2420 100 0 1 {name=l161 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 70 0 1 {name=l162 sig_type=std_logic lab=VSS}
 T {19 ohm, min L for low leakage} 2490 60 0 0 0.2 0.2 {}
+C {ipin.sym} -700 -1010 0 0 {name=p9 lab=EN}
+T {Power-down: EN low holds every line
+-----------------------------------} 3100 -1300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -1180 0 0 {name=MEP l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 -1210 0 1 {name=l163 lab=VDD}
+C {lab_pin.sym} 3080 -1180 0 0 {name=l164 lab=EN}
+C {lab_pin.sym} 3120 -1150 0 1 {name=l165 lab=ENB}
+C {lab_pin.sym} 3120 -1180 0 1 {name=l166 lab=VDD}
+T {EN inverter} 3140 -1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -1030 0 0 {name=MEN l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 -1060 0 1 {name=l167 lab=ENB}
+C {lab_pin.sym} 3080 -1030 0 0 {name=l168 lab=EN}
+C {lab_pin.sym} 3120 -1000 0 1 {name=l169 lab=VSS}
+C {lab_pin.sym} 3120 -1030 0 1 {name=l170 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3550 -1180 0 0 {name=MSUE l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3570 -1210 0 1 {name=l171 lab=VDD}
+C {lab_pin.sym} 3530 -1180 0 0 {name=l172 lab=ENB}
+C {lab_pin.sym} 3570 -1150 0 1 {name=l173 lab=SUS}
+C {lab_pin.sym} 3570 -1180 0 1 {name=l174 lab=VDD}
+T {cuts the sense path asleep} 3590 -1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3550 -1030 0 0 {name=MCSU l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3570 -1060 0 1 {name=l175 lab=SU}
+C {lab_pin.sym} 3530 -1030 0 0 {name=l176 lab=ENB}
+C {lab_pin.sym} 3570 -1000 0 1 {name=l177 lab=VSS}
+C {lab_pin.sym} 3570 -1030 0 1 {name=l178 lab=VSS}
+T {start-up held off asleep} 3590 -1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -1180 0 0 {name=MCGN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -1210 0 1 {name=l179 lab=VGN}
+C {lab_pin.sym} 3980 -1180 0 0 {name=l180 lab=ENB}
+C {lab_pin.sym} 4020 -1150 0 1 {name=l181 lab=VSS}
+C {lab_pin.sym} 4020 -1180 0 1 {name=l182 lab=VSS}
+T {VGN from below} 4040 -1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -1030 0 0 {name=MCNC l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -1060 0 1 {name=l183 lab=VNC}
+C {lab_pin.sym} 3980 -1030 0 0 {name=l184 lab=ENB}
+C {lab_pin.sym} 4020 -1000 0 1 {name=l185 lab=VSS}
+C {lab_pin.sym} 4020 -1030 0 1 {name=l186 lab=VSS}
+T {VNC from below} 4040 -1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4450 -1180 0 0 {name=MCPG l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4470 -1210 0 1 {name=l187 lab=VDD}
+C {lab_pin.sym} 4430 -1180 0 0 {name=l188 lab=EN}
+C {lab_pin.sym} 4470 -1150 0 1 {name=l189 lab=VPG}
+C {lab_pin.sym} 4470 -1180 0 1 {name=l190 lab=VDD}
+T {VPG from above} 4490 -1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4450 -1030 0 0 {name=MCPC l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4470 -1060 0 1 {name=l191 lab=VDD}
+C {lab_pin.sym} 4430 -1030 0 0 {name=l192 lab=EN}
+C {lab_pin.sym} 4470 -1000 0 1 {name=l193 lab=VPC}
+C {lab_pin.sym} 4470 -1030 0 1 {name=l194 lab=VDD}
+T {VPC from above} 4490 -1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -1180 0 0 {name=MCDAC l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 -1210 0 1 {name=l195 lab=VDD}
+C {lab_pin.sym} 4880 -1180 0 0 {name=l196 lab=EN}
+C {lab_pin.sym} 4920 -1150 0 1 {name=l197 lab=IREF_DAC}
+C {lab_pin.sym} 4920 -1180 0 1 {name=l198 lab=VDD}
+T {VBP at VDD: every unit off} 4940 -1190 0 0 0.2 0.2 {}
+T {VBP boost: sinks the replica deficit x 200
+------------------------------------------} 3100 -800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -680 0 0 {name=MBR l=8.6u w=0.72u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 -710 0 1 {name=l199 lab=VDD}
+C {lab_pin.sym} 3080 -680 0 0 {name=l200 lab=IREF_DAC}
+C {lab_pin.sym} 3120 -650 0 1 {name=l201 lab=BX}
+C {lab_pin.sym} 3120 -680 0 1 {name=l202 lab=VDD}
+T {one master unit} 3140 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -530 0 0 {name=MBS l=4u w=1.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 -560 0 1 {name=l203 lab=BX}
+C {lab_pin.sym} 3080 -530 0 0 {name=l204 lab=VGN}
+C {lab_pin.sym} 3120 -500 0 1 {name=l205 lab=VSS}
+C {lab_pin.sym} 3120 -530 0 1 {name=l206 lab=VSS}
+T {0.8 of a unit: releases short of VBP} 3140 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3550 -680 0 0 {name=MBP1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3570 -710 0 1 {name=l207 lab=VDD}
+C {lab_pin.sym} 3530 -680 0 0 {name=l208 lab=BX}
+C {lab_pin.sym} 3570 -650 0 1 {name=l209 lab=BX}
+C {lab_pin.sym} 3570 -680 0 1 {name=l210 lab=VDD}
+T {takes the deficit} 3590 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3550 -530 0 0 {name=MBP2 l=0.5u w=1u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3570 -560 0 1 {name=l211 lab=VDD}
+C {lab_pin.sym} 3530 -530 0 0 {name=l212 lab=BX}
+C {lab_pin.sym} 3570 -500 0 1 {name=l213 lab=BY}
+C {lab_pin.sym} 3570 -530 0 1 {name=l214 lab=VDD}
+T {x 10} 3590 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -680 0 0 {name=MBN1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -710 0 1 {name=l215 lab=BY}
+C {lab_pin.sym} 3980 -680 0 0 {name=l216 lab=BY}
+C {lab_pin.sym} 4020 -650 0 1 {name=l217 lab=VSS}
+C {lab_pin.sym} 4020 -680 0 1 {name=l218 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -530 0 0 {name=MBN2 l=0.5u w=1u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -560 0 1 {name=l219 lab=IREF_DAC}
+C {lab_pin.sym} 3980 -530 0 0 {name=l220 lab=BY}
+C {lab_pin.sym} 4020 -500 0 1 {name=l221 lab=VSS}
+C {lab_pin.sym} 4020 -530 0 1 {name=l222 lab=VSS}
+T {x 20: about 8 uA at first} 4040 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4450 -680 0 0 {name=MCBX l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4470 -710 0 1 {name=l223 lab=VDD}
+C {lab_pin.sym} 4430 -680 0 0 {name=l224 lab=EN}
+C {lab_pin.sym} 4470 -650 0 1 {name=l225 lab=BX}
+C {lab_pin.sym} 4470 -680 0 1 {name=l226 lab=VDD}
+T {boost off asleep} 4490 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4450 -530 0 0 {name=MCBY l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4470 -560 0 1 {name=l227 lab=BY}
+C {lab_pin.sym} 4430 -530 0 0 {name=l228 lab=ENB}
+C {lab_pin.sym} 4470 -500 0 1 {name=l229 lab=VSS}
+C {lab_pin.sym} 4470 -530 0 1 {name=l230 lab=VSS}
