@@ -156,10 +156,11 @@ build/crossings/%/spec/table.md: $(CROSSING_INPUTS)
 # leaves its table, so the exit status of signoff sim is kept in the log
 # rather than stopping make; a record without a table fails.
 
-RECORD_CONFIG  := records/records.toml
-RECORD_JOBS    ?= 3
-RECORDS        := ref_drift testmode_open top_10mhz noise compliance transfer powerup
-RECORD_CORNERS := tt,slow,fast
+RECORD_CONFIG    := records/records.toml
+RECORD_JOBS      ?= 3
+RECORDS          := ref_drift testmode_open top_10mhz noise compliance transfer powerup pins_off
+RECORD_CORNERS   := tt,slow,fast
+PINS_OFF_CORNERS := tt,fast
 
 # record NAME, CONFIG, then the benches and options of signoff sim; a list
 # of corners goes in through a variable, since call splits at commas
@@ -174,13 +175,14 @@ define record
 	@test -s build/records/$(1)/spec/table.md
 endef
 
-.PHONY: records records-summary $(RECORDS:%=records-%) records-ref-drift records-testmode-open records-top-10mhz
+.PHONY: records records-summary $(RECORDS:%=records-%) records-ref-drift records-testmode-open records-top-10mhz records-pins-off
 
 records: records-model $(RECORDS:%=records-%) records-summary
 
 records-ref-drift: records-ref_drift
 records-testmode-open: records-testmode_open
 records-top-10mhz: records-top_10mhz
+records-pins-off: records-pins_off
 
 records-ref_drift: all
 	$(call record,ref_drift,$(RECORD_CONFIG),ref_drift --corner $(RECORD_CORNERS))
@@ -205,6 +207,10 @@ records-transfer: all
 
 records-powerup: all
 	$(call record,powerup,signoff/argbiasdac.toml,startup --corner tt --samples 0)
+
+# The absolute ratings: every output pin and PAD held above a supply at 0 V.
+records-pins_off: all
+	$(call record,pins_off,$(RECORD_CONFIG),pins_off --corner $(PINS_OFF_CORNERS))
 
 # Every record's command, CPU time, table and values at each run in one file
 records-summary:
