@@ -158,7 +158,7 @@ build/crossings/%/spec/table.md: $(CROSSING_INPUTS)
 
 RECORD_CONFIG    := records/records.toml
 RECORD_JOBS      ?= 3
-RECORDS          := ref_drift testmode_open top_10mhz noise compliance transfer powerup pins_off
+RECORDS          := ref_drift testmode_open top_10mhz noise compliance transfer powerup wakeup pins_off
 RECORD_CORNERS   := tt,slow,fast
 PINS_OFF_CORNERS := tt,fast
 
@@ -200,13 +200,16 @@ records-compliance: all
 	$(call record,compliance,$(RECORD_CONFIG),compliance --corner $(RECORD_CORNERS))
 
 # Curves of the datasheet from the CI configuration's own benches at tt: the
-# linearity sweep on two mismatch samples, and the power-up of codes 1 and
-# 127 with no mismatch.
+# linearity sweep on two mismatch samples, and the power-up and the wake-up
+# on EN of codes 1 and 127 with no mismatch.
 records-transfer: all
 	$(call record,transfer,signoff/argbiasdac.toml,linearity --corner tt --samples 2)
 
 records-powerup: all
 	$(call record,powerup,signoff/argbiasdac.toml,startup --corner tt --samples 0)
+
+records-wakeup: all
+	$(call record,wakeup,signoff/argbiasdac.toml,wake --corner tt --samples 0)
 
 # The absolute ratings: every output pin and PAD held above a supply at 0 V.
 records-pins_off: all
@@ -230,7 +233,7 @@ records-summary:
 # well as the array's picture. Each data file is the first that matches
 # under RUN, and a curve whose data is missing stops the target.
 
-CURVES := doc/transfer.png doc/compliance.png doc/powerup.png doc/drift.png
+CURVES := doc/transfer.png doc/compliance.png doc/powerup.png doc/drift.png doc/wakeup.png
 
 ifneq ($(RUN),)
 plots: curves
@@ -247,11 +250,12 @@ curves: doc/plots.gp
 	startup="$(call find_data,*/spec/startup/tt/startup_1.txt)"; \
 	compliance="$(call find_data,*/spec/compliance/tt/compliance.txt)"; \
 	drift="$(call find_data,*/spec/ref_drift/tt/drift.txt)"; \
-	for file in "$$codes" "$$startup" "$$compliance" "$$drift"; do \
+	wake="$(call find_data,*/spec/wake/tt/wake_1.txt)"; \
+	for file in "$$codes" "$$startup" "$$compliance" "$$drift" "$$wake"; do \
 	    test -s "$$file" || { echo "a data file is missing under $(RUN)"; exit 1; }; done; \
 	echo "transfer   $$codes"; echo "power-up   $$startup"; \
-	echo "compliance $$compliance"; echo "drift      $$drift"; \
-	gnuplot -e "codes='$$codes'; startup='$$startup'; compliance='$$compliance'; drift='$$drift'" doc/plots.gp
+	echo "compliance $$compliance"; echo "drift      $$drift"; echo "wake-up    $$wake"; \
+	gnuplot -e "codes='$$codes'; startup='$$startup'; compliance='$$compliance'; drift='$$drift'; wake='$$wake'" doc/plots.gp
 
 # -----------------------------------------------------------------------------
 # Model records, outside CI

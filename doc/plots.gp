@@ -1,7 +1,7 @@
 # =============================================================================
 # plots.gp  --  typical curves of the datasheet
 # =============================================================================
-# gnuplot -e "codes='...'; startup='...'; compliance='...'; drift='...'" doc/plots.gp
+# gnuplot -e "codes='...'; startup='...'; compliance='...'; drift='...'; wake='...'" doc/plots.gp
 # The compliance and drift files are those of the tt corner; the slow and
 # fast files sit beside them in folders of the same depth.
 
@@ -111,6 +111,46 @@ unset arrow 1
 unset arrow 2
 unset arrow 3
 unset label 1
+
+# -----------------------------------------------------------------------------
+# Wake-up on EN, codes 1 and 127
+# -----------------------------------------------------------------------------
+# Time runs from EN rising at half the supply in the first wake-up after the
+# ramp, whose rise and fall the testbench writes beside each curve. Each code
+# is scaled to its mean over the last 5 us before EN falls, as the wake
+# testbench takes it.
+
+wake_folder = wake[1:strstrt(wake, "wake_1.txt") - 1]
+wake_127 = wake_folder . "wake_127.txt"
+stats wake_folder . "wake_1_window.txt" using 1 name "rise_1" nooutput
+stats wake_folder . "wake_1_window.txt" using 2 name "fall_1" nooutput
+stats wake_folder . "wake_127_window.txt" using 1 name "rise_127" nooutput
+stats wake_folder . "wake_127_window.txt" using 2 name "fall_127" nooutput
+stats wake using (($1 > fall_1_max - 5.1e-6 && $1 < fall_1_max - 0.1e-6) ? $2 : NaN) name "wake_final_1" nooutput
+stats wake_127 using (($1 > fall_127_max - 5.1e-6 && $1 < fall_127_max - 0.1e-6) ? $2 : NaN) name "wake_final_127" nooutput
+
+set output "doc/wakeup.png"
+set xrange [-1:12]
+set yrange [*:*]
+set xtics 1
+set xlabel "time after EN rises (us)"
+set ylabel "IOUTA / final value"
+set key top right
+set arrow 1 from 5, graph 0 to 5, graph 1 nohead dt 3
+set label 1 "5 us" at 5.2, graph 0.95
+set arrow 2 from -1, 0.9 to 12, 0.9 nohead dt 2 lc rgb "#808080"
+set arrow 3 from -1, 1.1 to 12, 1.1 nohead dt 2 lc rgb "#808080"
+set arrow 4 from -1, 1.5 to 12, 1.5 nohead dt 4 lc rgb "#c00000"
+set label 2 "peak limit" at 10, 1.65
+plot wake using (($1 - rise_1_max) * 1e6):($2 / wake_final_1_mean) with lines lw 1.5 title sprintf("code 1 (%.1f nA)", wake_final_1_mean * 1e9), \
+     wake_127 using (($1 - rise_127_max) * 1e6):($2 / wake_final_127_mean) with lines lw 1.5 title sprintf("code 127 (%.2f uA)", wake_final_127_mean * 1e6)
+unset arrow 1
+unset arrow 2
+unset arrow 3
+unset arrow 4
+unset label 1
+unset label 2
+set xtics autofreq
 
 # -----------------------------------------------------------------------------
 # Reference current over temperature
