@@ -30,6 +30,7 @@ set worst_sleep_out = 0
 set worst_ramp_out = 0
 set worst_long_iq = 0
 set worst_clamp = 0
+set worst_off = 0
 set alive = 1
 
 foreach code 127 1
@@ -302,6 +303,33 @@ foreach code 127 1
       end
       let number = number + 1
     end
+
+    * turn-off, until the output stays within 1 nA of its level just before
+    * the next rise, which at fast carries the stacks' leakage
+    let number = 1
+    while number <= 4
+      if final >= floor
+        let fall_at = fall_times[number - 1]
+        let asleep_at = rise_times[number] - 0.1e-6
+        let asleep = -1
+        meas tran asleep find current at=$&asleep_at
+        if asleep = -1
+          echo "Error: no level of iout$branch before wake-up $&number"
+        end
+        let off_deviation = abs(current - asleep)
+        let last_on = -1
+        meas tran last_on when off_deviation=1e-9 cross=last from=$&fall_at to=$&asleep_at
+        let off_us = 0
+        if last_on > fall_at
+          let off_us = (last_on - fall_at) * 1e6
+        end
+        echo "code $code, iout$branch, turn-off $&number: within 1 nA of its sleep level after $&off_us us"
+        if off_us > $worst_off
+          set worst_off = "$&off_us"
+        end
+      end
+      let number = number + 1
+    end
   end
 end
 
@@ -319,7 +347,8 @@ if $alive = 1
   let ramp_out_na = $worst_ramp_out
   let long_sleep_iq_na = $worst_long_iq
   let clamp_mv = $worst_clamp
-  print wake_up_us peak_ratio sleep_iq_na sleep_out_na ramp_out_na long_sleep_iq_na clamp_mv
+  let off_us = $worst_off
+  print wake_up_us peak_ratio sleep_iq_na sleep_out_na ramp_out_na long_sleep_iq_na clamp_mv off_us
 else
   echo "the outputs are dead, so only the wake-up time is printed"
   print wake_up_us
