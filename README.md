@@ -13,13 +13,17 @@ beta-multiplier reference sets the scale, a cascoded binary-weighted array of
 PMOS unit sources in moderate inversion makes the code's current, and an NMOS
 output mirror with a regulated input copies it 1:1 into the three branches.
 Every mirror stack carries a pedestal of 3.2 LSB, returned at each branch, so
-that the mirror's loop stays fast on its larger gate at every code. In test
-mode a transmission-gate mux routes one branch to a pad, and a SystemVerilog
-test sequencer steps the codes and branch selects from the tester clock.
+that the mirror's loop stays fast on its larger gate at every code. The
+enable pin EN powers the IP down between the radio's packets: with EN low
+every bias line is clamped and every branch is cut, and when EN rises the
+reference restarts through its start-up circuit while a replica of a master
+unit boosts VBP to its level. In test mode a transmission-gate mux routes
+one branch to a pad, and a SystemVerilog test sequencer steps the codes and
+branch selects from the tester clock.
 
 ```
-            TRIM[3:0]
-               |
+            TRIM[3:0]      EN --> [reference], [cascode_bias], [output_mirror]
+               |                  power-down clamps, restart on EN rising
 VDD --+--[reference]--IREF_CB--[cascode_bias]--VBPC, VBNC, VSUM, IBOTA
       |   beta multiplier     |
       |   start-up, trim      +--IREF_DAC 2 uA--> master (40 units) --VBP
@@ -155,7 +159,7 @@ clone. Other targets:
 | `make layout` | the drawn unit array, `build/layout/dac_array.gds`, from `layout/dac_array.py` |
 | `make model` | the Verilog-A model compiled by OpenVAF, `build/model/argbiasdac_model.osdi` |
 | `make flow` | the test sequencer through the kit's stock OpenROAD flow, under `build/flow` |
-| `make records` | the records outside CI (model at every corner and temperature, reference drift, test mode with the other pins open, the 10 MHz walk, noise, compliance, curves' runs) under `build/records` |
+| `make records` | the records outside CI (model at every corner and temperature, reference drift, test mode with the other pins open, the 10 MHz walk, noise, compliance, the pins' currents while VDD is off, curves' runs) under `build/records` |
 | `make plots` | `doc/dac_array_layout.png` from that GDS; with `RUN=build/records` also the datasheet's curves |
 | `make crossings` | every block's shortest bench at the crossing corners of `crossings/crossings.toml`, with the table in `build/crossings/table.md` |
 | `make linearity-full` | the linearity sweep with every code held 10 us, at every corner and sample |
