@@ -25,14 +25,15 @@ bit group either to SUM or to the DUMP pin. An NMOS output mirror, whose
 input is held at VSUM by a small OTA, copies the SUM current 1:1 into three
 cascoded sink branches. Each mirror stack has 63 um2 of gate and carries a
 pedestal of 3.2 LSB, which a matched source returns at each branch, so every
-pin carries the code's current alone. In test mode a transmission-gate mux
-routes one branch to the PAD pin, and a test sequencer steps the codes and
-the branch select from the tester clock.
+pin carries the code's current alone. The enable pin EN powers the IP down
+between the radio's packets and restarts it on its rising edge (section 7).
+In test mode a transmission-gate mux routes one branch to the PAD pin, and a
+test sequencer steps the codes and the branch select from the tester clock.
 
 ::
 
-               TRIM[3:0]
-                  |
+               TRIM[3:0]      EN --> [reference], [cascode_bias], [output_mirror]
+                  |                  power-down clamps, restart on EN rising
    VDD --+--[reference]--IREF_CB--[cascode_bias]--VBPC, VBNC, VSUM, IBOTA
          |   beta multiplier     |
          |   start-up, trim      +--IREF_DAC 2 uA--> master (40 units) --VBP
@@ -74,6 +75,10 @@ analog core and are not pins of the IP.
      - supply
      - ground
      - 0 V
+   * - EN
+     - input
+     - enable, high for operation and low for power-down (section 7)
+     - VSS or VDD
    * - TRIM[3:0]
      - input
      - reference trim code (1000 untrimmed), a higher code giving a higher current
@@ -176,6 +181,52 @@ tt     tt      1.20 V 27 C        typical
 slow   ss      1.08 V -20 C       wcs
 fast   ff      1.32 V 85 C        bcs
 ====== ======= ====== =========== ========
+
+3.1 Absolute ratings
+--------------------
+
+While VDD is off, a pin that is held above VSS drives current into the
+unpowered supply through the drain junctions of its branch's pedestal
+source and mux gate, and PAD also through its ESD diode to VDD. The pins
+are rated for the receivers' 0.6 V bias while VDD is off, as the following
+table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Condition
+     - Rating
+     - Current at the rating
+   * - IOUTA, IOUTB or IOUTC while VDD is at 0 V
+     - at most 0.6 V
+     - 9.36 uA a pin at tt, 18.3 uA at fast
+   * - PAD while VDD is at 0 V
+     - at most 0.6 V
+     - 8.36 uA at tt, 16.9 uA at fast
+
+The currents come from the record of the pins with the supply off
+(``make records-pins-off``, pins_off testbench, run at commit 52d6b1f on
+the circuit of 01bd5cb, extracted array and the other blocks from their
+schematics). VDD is held at 0 V, the four pins are held together at each
+level through 1 mohm, and each current is read at the operating point, so
+the gates that float with the supply off sit at their steady state. The
+following table gives the current into the worst output pin and into PAD,
+in uA.
+
+====== ====== ====== ====== ====== ======
+Corner Pin    0.3 V  0.6 V  0.9 V  1.32 V
+====== ====== ====== ====== ====== ======
+tt     output 0.160  9.36   960    31800
+tt     PAD    0.334  8.36   3101   125600
+fast   output 1.10   18.3   5256   30300
+fast   PAD    1.24   16.9   12810  124700
+====== ====== ====== ====== ====== ======
+
+At 0.9 V and above the junctions are forward biased and the current is
+limited only by the source that holds the pin, so a receiver must not bias
+a pin above 0.6 V before VDD is up. The three output pins read alike to
+0.1 %.
 
 4. Results
 ==========
@@ -398,7 +449,7 @@ tt     9         0.989 uA
 fast   1         0.988 uA
 ====== ========= =================
 
-The trimmed current then follows temperature (section 8.1), as a
+The trimmed current then follows temperature (section 9.1), as a
 constant-gm bias is meant to.
 
 6. Test mode and sequencer timing
@@ -479,9 +530,123 @@ at least 10 us and clocks TCLK at 100 kHz or less.
      - top testbench, every state within 0.343 LSB (CI 439df32)
 
 At the rated 10 MHz, 100 ns a state, the output cannot follow the walk. The
-recorded miss is in section 8.3.
+recorded miss is in section 9.3.
 
-7. Inversion coefficients
+7. Power-down and wake-up
+=========================
+
+With EN high the IP runs as the sections above describe. With EN low it is
+powered down, and each bias line is held on the side from which it settles
+at power-up: VBP, IREF_CB, IBOTA and the reference's PMOS gates VPG and VPC
+at VDD, and VGN, VNC, the start-up node SU, VBNC, VSUM, VBPC, the mirror
+gate and SUM at VSS. Series PMOS devices cut the start-up's sense path and
+the VBPC replica, so that no clamp fights a conducting device, and the
+output stacks carry no current. EN drives only gates, since each block
+inverts it locally.
+
+When EN rises, the reference restarts through its start-up circuit at every
+edge. MSU1 and MSUE pull SU up while the core is off, and MSU3 and MSU4 then
+pull VPG and VPC down until the core runs and MSU2 pulls SU back. VBP, with
+about 10 pF of gate and wiring, would take several microseconds on the
+master's 2 uA feed alone, so a replica of one master unit, biased from VBP,
+is compared with a share of the reference's current, and the deficit,
+amplified, pulls VBP down until the master carries its current. The boost
+is released by VBP's own level, never by a delay.
+
+The power-down and wake-up are held to the project's own rows in the
+following table, at codes 1 and 127 on IOUTA, IOUTB and IOUTC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 20 36
+
+   * - Parameter
+     - Limit
+     - Corners
+   * - Supply current with EN low (sleep_iq)
+     - at most 50 nA
+     - tt, printed at slow and fast
+   * - Current into or out of an output with EN low (sleep_out)
+     - at most 1 nA
+     - tt, printed at slow and fast
+   * - EN rising to every output within 10 % of its final value (wake_up)
+     - at most 5 us
+     - tt, slow and fast
+   * - Largest output while EN is high over its final value (wake_peak)
+     - at most 1.5
+     - tt, slow and fast
+
+The wake testbench powers the circuit up with EN low, reads the supply
+current over the 5 us before EN first rises, 20 us after the supply ramp,
+and then wakes it five times: once for 30 us, whose last 5 us give each
+output's final value, three times for 10 us after 90 us off, as a radio
+duty-cycles its receiver, and once after 500 us asleep, by when every
+clamped line lies on its rail. Each wake-up is timed from EN crossing half
+the supply to the last exit from the 10 % band, and one still outside the
+band when EN falls counts as never settled, with the time that EN was high.
+The outputs with EN low are judged on the flat supply, from 1 us after the
+ramp. While the supply ramps at 0.12 V/us the pins' junction capacitance to
+VDD carries about 8.5 nA out of each pin at tt, and until VDD passes the
+receivers' 0.6 V the junctions conduct into the unpowered supply (section
+3.1). A branch whose final value lies under code x 2 uA / 127 is dead, and
+the testbench then prints only the wake-up time, so that a dead circuit
+fails.
+
+The following table gives the figures of the wake testbench at each corner
+(signoff sim at commit 46cb659 on the circuit of 01bd5cb, extracted array
+and the other blocks from their schematics). The worst wake-up is the
+worst over both codes, the three branches and the five wake-ups, and the
+turn-off time runs from EN falling until every output stays within 1 nA of
+its level asleep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 16 16 20
+
+   * - Corner
+     - Supply, EN low
+     - Output, EN low
+     - Wake-up
+     - Peak over final
+     - Turn-off
+   * - tt
+     - 25.8 nA
+     - 0.457 nA
+     - 6.71 us
+     - 4.08
+     - 5.66 us
+   * - slow
+     - 3.12 nA
+     - 0.006 nA
+     - 8.33 us
+     - 24.4
+     - 6.25 us
+   * - fast
+     - 586 nA
+     - 26.6 nA
+     - 3.63 us
+     - 2.83
+     - 0.74 us
+
+In that run the circuit meets sleep_iq and sleep_out at tt, misses wake_up
+at tt and slow and misses wake_peak at every corner. The worst wake-up is
+at code 1. There each output first sources up to 2.7 times its final
+current, while the branch's pedestal source is up before the mirror, and
+then overshoots to 3.6 to 4.1 times its final value at tt and 21 to 24
+times at slow before the mirror's loop takes over. At fast every output
+sinks 26.6 nA with EN low, the leakage of its cut stack, and the supply
+carries 586 nA. The duty-cycle wake-ups and the cold start differ by at
+most 0.15 us, so the 90 us off already leaves the circuit as cold as a
+long sleep does.
+
+The wake-up of codes 1 and 127 at tt comes from the same testbench
+(``make records-wakeup``), each code scaled to its final value. The curve
+is drawn by ``make plots`` from the records run (section 10).
+
+.. image:: wakeup.png
+   :width: 640
+
+8. Inversion coefficients
 =========================
 
 The unit match, the 0.3 V compliance of the output branches at the slow
@@ -514,13 +679,13 @@ above saturation (schematic operating point), short of the 30 mV of the
 headroom budget, and the full scale moves 0.64 % over the output range
 (swing bench, slow, extracted array, CI 439df32).
 
-8. Records
+9. Records
 ==========
 
 The records below are too long for CI. They are made by make targets from
 the configuration ``records/records.toml``, which includes the project's
 own, and for the model from the project's own model bench. Every figure in
-this section and in section 9 comes from one run of ``make records`` with
+this section and in section 10 comes from one run of ``make records`` with
 RECORD_JOBS=2 on commit 2a975a4 on 2026-12-21, from 18:31 to 19:09 UTC,
 named records 2a975a4 below. Its folders, logs and summary lie under
 build/records. In every record the unit array is the netlist extracted from
@@ -545,7 +710,7 @@ powerup        make records-powerup       1    80 s
 The model target keeps no CPU time. Its nine runs took 64 to 85 s each of
 wall time on a machine shared with other runs, 679 s together.
 
-8.1 Reference drift
+9.1 Reference drift
 -------------------
 
 The reference current was read from -20 to 85 C at each corner's process,
@@ -568,7 +733,7 @@ Currents are in uA, the drift in ppm/K and the last two columns in % against
 about 0.65 %/K, and the unit currents, the full scale and the bias branches
 follow it.
 
-8.2 Test mode with the other pins open
+9.2 Test mode with the other pins open
 --------------------------------------
 
 The testmode testbench was run with the two unselected branches' pins open
@@ -596,7 +761,7 @@ budgeted for leakage into the pad, as section 4.14 of the design failures
 records for this case. A tester that leaves the other pins open therefore
 reads up to 0.35 % high at 85 C.
 
-8.3 Walk at the rated 10 MHz tester clock
+9.3 Walk at the rated 10 MHz tester clock
 -----------------------------------------
 
 The whole circuit walked with WALK high at the rated 10 MHz tester clock,
@@ -651,7 +816,7 @@ hardly moves within 100 ns, because the mirror loop settles in
 microseconds (code-step row of section 4). A pad reading therefore needs a
 state of at least 10 us, as section 6 states.
 
-8.4 Output current noise
+9.4 Output current noise
 ------------------------
 
 The output current noise was estimated with ngspice's small-signal noise
@@ -682,7 +847,7 @@ body flicker and end-resistance sources, and together they give 2.35 nA
 rms, 9.7 % of the noise power, nearly all of it from the reference's
 resistor chain. No resistor noise was therefore added by hand.
 
-8.5 Model at every corner and temperature
+9.5 Model at every corner and temperature
 -----------------------------------------
 
 The model bench was run at each process corner and at -20, 27 and 85 C
@@ -733,10 +898,10 @@ the array's systematic errors only (layout, finite output resistance),
 which stay under 0.01 LSB. The mismatch of the units and of the mirror is
 judged by the DNL and INL rows on 20 samples (section 4), not by the
 model. The full scale follows the reference over temperature (section
-8.1).
+9.1).
 
-9. Typical curves
-=================
+10. Typical curves
+==================
 
 The curves below are drawn by ``make plots RUN=build/records`` (gnuplot)
 from the runs of records 2a975a4. None comes from the model. Each is a
@@ -778,7 +943,7 @@ current charges SUM and the bit lines.
    :width: 640
 
 The reference current from -20 to 85 C at each corner, at its 27 C trim
-code, comes from the drift record of section 8.1 (reference from its
+code, comes from the drift record of section 9.1 (reference from its
 schematic inside the whole circuit).
 
 .. image:: drift.png
