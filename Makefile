@@ -128,7 +128,7 @@ test:
 
 CROSSING_CONFIG  := crossings/crossings.toml
 CROSSING_CORNERS := fast_1v08 slow_bcs fast_wcs
-CROSSING_BENCHES := ref ref_startup startup stability swing supply linearity iq testmode codestep headroom
+CROSSING_BENCHES := ref ref_startup startup stability swing supply linearity iq testmode codestep headroom wake
 CROSSING_TABLES  := $(CROSSING_CORNERS:%=build/crossings/%/spec/table.md)
 
 .PHONY: crossings
