@@ -206,9 +206,9 @@ table gives.
      - 8.36 uA at tt, 16.9 uA at fast
 
 The currents come from the record of the pins with the supply off
-(``make records-pins-off``, pins_off testbench, run at commit 52d6b1f on
-the circuit of 01bd5cb, extracted array and the other blocks from their
-schematics). VDD is held at 0 V, the four pins are held together at each
+(``make records-pins-off``, pins_off testbench, signoff sim at commit
+740f223 on the circuit of 01bd5cb, extracted array and the other blocks
+from their schematics). VDD is held at 0 V, the four pins are held together at each
 level through 1 mohm, and each current is read at the operating point, so
 the gates that float with the supply off sit at their steady state. The
 following table gives the current into the worst output pin and into PAD,
@@ -225,8 +225,8 @@ fast   PAD    1.24   16.9   12810  124700
 
 At 0.9 V and above the junctions are forward biased and the current is
 limited only by the source that holds the pin, so a receiver must not bias
-a pin above 0.6 V before VDD is up. The three output pins read alike to
-0.1 %.
+a pin above 0.6 V before VDD is up. The three output pins carry the same
+current to four digits, and VDD takes the sum of all four pins.
 
 4. Results
 ==========
