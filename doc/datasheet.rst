@@ -186,10 +186,10 @@ fast   ff      1.32 V 85 C        bcs
 --------------------
 
 While VDD is off, a pin that is held above VSS drives current into the
-unpowered supply through the drain junctions of its branch's pedestal
-source and mux gate, and PAD also through its ESD diode to VDD. The pins
-are rated for the receivers' 0.6 V bias while VDD is off, as the following
-table gives.
+unpowered supply through the PMOS of its mux gate and the drain junctions
+of its branch's pedestal source, and PAD also through its ESD diode to
+VDD. The pins are rated for the receivers' 0.6 V bias while VDD is off, as
+the following table gives.
 
 .. list-table::
    :header-rows: 1
@@ -208,11 +208,11 @@ table gives.
 The currents come from the record of the pins with the supply off
 (``make records-pins-off``, pins_off testbench, signoff sim at commit
 740f223 on the circuit of 01bd5cb, extracted array and the other blocks
-from their schematics). VDD is held at 0 V, the four pins are held together at each
-level through 1 mohm, and each current is read at the operating point, so
-the gates that float with the supply off sit at their steady state. The
-following table gives the current into the worst output pin and into PAD,
-in uA.
+from their schematics). VDD is held at 0 V, the four pins are held
+together at each level through 1 mohm, and each current is read at the
+operating point, so the gates that float with the supply off sit at their
+steady state. The following table gives the current into the worst output
+pin and into PAD, in uA.
 
 ====== ====== ====== ====== ====== ======
 Corner Pin    0.3 V  0.6 V  0.9 V  1.32 V
@@ -542,7 +542,7 @@ at VDD, and VGN, VNC, the start-up node SU, VBNC, VSUM, VBPC, the mirror
 gate and SUM at VSS. Series PMOS devices cut the start-up's sense path and
 the VBPC replica, so that no clamp fights a conducting device, and the
 output stacks carry no current. EN drives only gates, since each block
-inverts it locally.
+that it controls has its own inverter.
 
 When EN rises, the reference restarts through its start-up circuit at every
 edge. MSU1 and MSUE pull SU up while the core is off, and MSU3 and MSU4 then
