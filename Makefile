@@ -158,7 +158,7 @@ build/crossings/%/spec/table.md: $(CROSSING_INPUTS)
 
 RECORD_CONFIG    := records/records.toml
 RECORD_JOBS      ?= 3
-RECORDS          := ref_drift testmode_open top_10mhz noise compliance transfer powerup wakeup pins_off
+RECORDS          := ref_drift testmode_open top_10mhz noise compliance transfer powerup wakeup pins_off clamp_leakage
 RECORD_CORNERS   := tt,slow,fast
 PINS_OFF_CORNERS := tt,fast
 
@@ -214,6 +214,9 @@ records-wakeup: all
 # The absolute ratings: every output pin and PAD held above a supply at 0 V.
 records-pins_off: all
 	$(call record,pins_off,$(RECORD_CONFIG),pins_off --corner $(PINS_OFF_CORNERS))
+
+records-clamp_leakage: all
+	$(call record,clamp_leakage,$(RECORD_CONFIG),clamp_leakage --corner $(PINS_OFF_CORNERS))
 
 # Every record's command, CPU time, table and values at each run in one file
 records-summary:

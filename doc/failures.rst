@@ -569,3 +569,72 @@ that failed, its cause and the fix that went into the design.
    the linearity sweep was tried and dropped: on the slow draw its restart
    check read up to 0.072 LSB against its limit of 0.1 LSB, where 30 us
    reads about 0.01 LSB.
+
+7. Power-down and wake-up
+=========================
+
+7.1 Bias lines after a gentle restart
+   With every line clamped on the side from which it settles and the
+   reference's start-up pull-downs at their first size (0.5 / 4 um), VGN
+   overshot its final level by 50 mV on each rise of EN at slow, the
+   reference's outputs carried several times their final current for about
+   0.5 us, VBP fell 40 mV below its level and the array gave twice its
+   current (code 127, peak 3.6 times the final output). Fix: pull-downs of
+   0.15 / 8 um, which start the reference in about 1 us with no overshoot,
+   and a boost that sinks 200 times the deficit of a replica master unit
+   from VBP and fades before VBP reaches its level. The lines that follow
+   IREF_CB then come up on their own small currents: IBOTA through nref
+   takes 3.7 us at slow, VBNC and VSUM 2 to 7 us, because the keeper draws
+   VSUM towards a SUM that has not yet risen.
+
+7.2 Wake-up overshoot, first attempt: upper clamp on SUM and a gate floor
+   The pedestal and the array reach SUM before the mirror gate, SUM winds
+   up, and the OTA's pull-up aid drives the gate past its level (wake
+   testbench at 01bd5cb: peak 24 times the final current at slow and
+   code 1, 4.1 at tt, 2.8 at fast; settling 8.3, 6.7 and 3.6 us). Tried,
+   on netlists outside the project: a PMOS from SUM to the mirror gate,
+   its bulk on SUM and its gate set by a replica on VSUM, as the
+   counterpart of the SUM clamp; and a source follower that lifts the gate
+   to a level set by a replica of the stacks. At ss and -20 C the PMOS needs
+   about 0.6 V from source to gate, against a SUM of 0.45 V, so its replica
+   pins at VSS and the clamp engages only 0.15 V above VSUM: SUM still
+   winds up, and code 127 peaked at 3.4 to 3.7 times. A replica of single
+   0.18 um segments (fast, with a quarter of the gate per current) sits
+   below the stacks' level at slow and 30 mV above it at tt, so code 1
+   overshot 2.8 times at tt; a replica column of five segments is accurate
+   but needs 1.3 us after IBOTA. Best case at slow: code 1 within 10% after
+   4.4 us with a peak of 1.26. Two traps were met on the way. A
+   transmission gate's PMOS, its gate at VSS and its terminals at 0.8 V,
+   leaked 9.6 nA at ss and -20 C into the replica's node, and a
+   minimum-length PMOS with its gate at its source leaked 1.6 nA there, so
+   switches on such nodes need L of 0.5 um or more.
+
+7.3 Wake-up overshoot, second attempt: the mirror diode-connected until ready
+   The mirror gate was tied to SUM by an NMOS switch while a latched ready
+   signal was low, with the OTA's inputs shorted, the keeper and the SUM
+   clamp cut, VBP held at VDD until VSUM had reached its level, and ready
+   set by a replica unit charging a replica bit line and by VSUM's own
+   level. Code 127 then met both rows at every corner (within 10% after
+   3.6, 2.6 and 1.7 us at slow, tt and fast, peaks 1.05, 1.27 and 1.42).
+   Code 1 did not: the diode holds SUM at the gate's level, 0.2 V below
+   VSUM, and 30 mV lower than the regulated gate at slow, because the
+   input cascode leaves saturation. After ready the OTA needs 5 to 13 us
+   to bring SUM back, and overshoots 1.7 to 8 times. Inhibiting the SUM
+   clamp's pull-down on the gate until SUM had caught up let the clamp feed
+   the input stack without limit, and the output ran away to 140 uA.
+
+7.4 Wake-up overshoot, third attempt: diode for high codes, clamp below
+   The code's two MSBs chose the diode of 7.3 for codes of 32 and more and
+   the clamp and floor of 7.2 below. Code 127 kept the figures of 7.3;
+   code 1 settled in 2.7 us at fast but peaked 1.9 times, and took 6 to 15
+   us at tt and slow with peaks up to 2.8 times. None of the three attempts
+   meets wake_up and wake_peak at every corner for both codes, so the
+   circuit keeps the clamps, the gentle start-up and the VBP boost of 7.1
+   and the rows are listed as missed, with the figures of the CI run.
+
+7.5 Latch regeneration and the time step
+   Runs with the ready latch of 7.3 stopped with "timestep too small" at
+   the instant the latch regenerated, with steps of 0.1 us and of 20 ns.
+   With 13 fF of MIM capacitance on each latch node, as its wiring would
+   add, some of them finished and others still stopped at the same point.
+   This was not pursued further, because the latch went with the attempt.
