@@ -7,6 +7,7 @@ source [file join [file dirname [info script]] table.tcl]
 namespace eval linearity {
     variable codes 128
     variable least_full_scale 2e-6
+    variable nominal_full_scale 6.35e-6
     variable branches {a b c}
 }
 
@@ -119,11 +120,55 @@ proc linearity::judge {sweeps} {
     return $result
 }
 
+# Offset at code 0 and gain error of every branch, and the largest
+# full-scale mismatch between two branches. The gain error takes the offset
+# out: (I(127) - I(0)) against the nominal full scale. The branch match is
+# |I_x(127) - I_y(127)| over the mean of the two.
+proc linearity::accuracy {sweeps} {
+    variable nominal_full_scale
+    variable least_full_scale
+    if {[dict size $sweeps] < 2} {
+        error "branch match needs two branches or more, not [dict size $sweeps]"
+    }
+    set result [dict create]
+    dict for {branch currents} $sweeps {
+        set zero [lindex $currents 0]
+        set full [lindex $currents end]
+        if {$full - $zero < $least_full_scale} {
+            error [format "branch %s: full scale %.3g A is under %.3g A, so the circuit is dead" \
+                [string toupper $branch] [expr {$full - $zero}] $least_full_scale]
+        }
+        dict set result offset_$branch $zero
+        dict set result gain_error_$branch [expr {($full - $zero) / $nominal_full_scale - 1.0}]
+    }
+
+    dict set result branch_match -1.0
+    dict set result branch_match_pair {}
+    set names [dict keys $sweeps]
+    set count [llength $names]
+    for {set i 0} {$i < $count - 1} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set first [lindex $names $i]
+            set second [lindex $names $j]
+            set full_first [lindex [dict get $sweeps $first] end]
+            set full_second [lindex [dict get $sweeps $second] end]
+            set match [expr {abs($full_first - $full_second) / (($full_first + $full_second) / 2.0)}]
+            if {$match > [dict get $result branch_match]} {
+                dict set result branch_match $match
+                dict set result branch_match_pair [string toupper "$first-$second"]
+            }
+        }
+    }
+    return $result
+}
+
 proc linearity::main {} {
     variable branches
     set header [list code {*}[lmap branch $branches {string cat current_ $branch}]]
     set rows [table::read [file join [table::run_folder] codes.txt] $header]
-    set result [linearity::judge [linearity::branches $rows $branches]]
+    set sweeps [linearity::branches $rows $branches]
+    set result [linearity::judge $sweeps]
+    set accuracy [linearity::accuracy $sweeps]
     puts [format "dnl_lsb = %.4f" [dict get $result dnl]]
     puts [format "inl_lsb = %.4f" [dict get $result inl]]
     puts [format "low_step_error_lsb = %.4f" [dict get $result low_steps]]
@@ -136,6 +181,13 @@ proc linearity::main {} {
         puts [format "lsb_%s_na = %.3f" $branch [expr {[dict get $result lsb_$branch] * 1e9}]]
         puts [format "unit_error_%s_pct = %.3f" $branch [expr {[dict get $result unit_error_$branch] * 100}]]
     }
+
+    foreach branch $branches {
+        puts [format "offset_%s_na = %.3f" $branch [expr {[dict get $accuracy offset_$branch] * 1e9}]]
+        puts [format "gain_error_%s_pct = %.3f" $branch [expr {[dict get $accuracy gain_error_$branch] * 100}]]
+    }
+    puts [format "branch_match_pct = %.4f" [expr {[dict get $accuracy branch_match] * 100}]]
+    puts "branch match: worst pair [dict get $accuracy branch_match_pair]"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

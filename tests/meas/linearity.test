@@ -231,6 +231,83 @@ test one_branch_file {a table of branch A alone fails} -body {
     table::read [file join $cases codes_garbled.txt] {code current_a current_b current_c}
 } -returnCodes error -match glob -result {*header*}
 
+# Offset, gain error and branch match
+
+# Line from code 0 to 127 with the offset at code 0 and the full scale at
+# code 127, in amperes
+proc line {offset full} {
+    set currents {}
+    for {set code 0} {$code < 128} {incr code} {
+        lappend currents [expr {$offset + ($full - $offset) * $code / 127.0}]
+    }
+    return $currents
+}
+
+proc accuracy_three {a b c} {
+    linearity::accuracy [linearity::branches [rows_of_three $a $b $c] {a b c}]
+}
+
+proc near_share {a b} { expr {abs($a - $b) < 1e-9} }
+
+test offset_known {the current at code 0 of each branch, with its sign} -body {
+    set result [accuracy_three [line 20e-9 6.35e-6] [line -8e-9 6.35e-6] [line 0 6.35e-6]]
+    list [near [dict get $result offset_a] 20e-9] [near [dict get $result offset_b] -8e-9] \
+        [near [dict get $result offset_c] 0]
+} -result {1 1 1}
+
+test gain_error_known {span against 6.35 uA, offset taken out, with its sign} -body {
+    set result [accuracy_three [line 20e-9 6.37e-6] [line 0 6.223e-6] [line 0 6.35e-6]]
+    list [near_share [dict get $result gain_error_a] 0.0] [near_share [dict get $result gain_error_b] -0.02] \
+        [near_share [dict get $result gain_error_c] 0.0]
+} -result {1 1 1}
+
+test gain_error_double {a branch at twice the full scale reads +100%} -body {
+    set result [accuracy_three [line 0 12.7e-6] [line 0 6.35e-6] [line 0 6.35e-6]]
+    near_share [dict get $result gain_error_a] 1.0
+} -result 1
+
+test branch_match_known {3% apart against the mean of the two} -body {
+    set result [accuracy_three [line 0 6.5e-6] [line 0 6.5e-6] [line 0 6.305e-6]]
+    list [near_share [dict get $result branch_match] [expr {0.195 / 6.4025}]] [dict get $result branch_match_pair]
+} -result {1 A-C}
+
+test branch_match_full_scale {branch match reads full scale, offsets included} -body {
+    set result [accuracy_three [line 50e-9 5e-6] [line 0 5e-6] [line 0 5e-6]]
+    list [near_share [dict get $result branch_match] 0] [near [dict get $result offset_a] 50e-9]
+} -result {1 1}
+
+test branch_match_equal {three equal branches match exactly} -body {
+    set result [accuracy_three [line 0 6e-6] [line 0 6e-6] [line 0 6e-6]]
+    near_share [dict get $result branch_match] 0
+} -result 1
+
+# Every order of three unequal full scales; the worst pair is the highest
+# against the lowest
+test branch_match_every_order {the worst pair and its mismatch, in every order} -body {
+    set answers {}
+    foreach order [orders {6.1e-6 6.4e-6 6.2e-6}] {
+        lassign $order a b c
+        set result [accuracy_three [line 0 $a] [line 0 $b] [line 0 $c]]
+        set names {}
+        foreach branch {A B C} full $order {
+            if {$full == 6.1e-6 || $full == 6.4e-6} {
+                lappend names $branch
+            }
+        }
+        lappend answers [near_share [dict get $result branch_match] [expr {0.3 / 6.25}]] \
+            [expr {[dict get $result branch_match_pair] eq [join $names -]}]
+    }
+    set answers
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test branch_match_one_branch {branch match with one branch fails} -body {
+    linearity::accuracy [dict create a [line 0 6.35e-6]]
+} -returnCodes error -match glob -result {*two branches or more*}
+
+test accuracy_dead_branch {a dead branch fails the accuracy figures} -body {
+    accuracy_three [line 0 6.35e-6] [lrepeat 128 3e-9] [line 0 6.35e-6]
+} -returnCodes error -match glob -result {branch B: *circuit is dead*}
+
 # The whole script on a run folder of its own
 proc run_with {text} {
     set folder [makeDirectory linearity_run]
@@ -263,6 +340,14 @@ test whole_script {the script prints the worst branch's figures and names it} -b
         [regexp -line {^worst branch: dnl B, inl B, low steps C$} $output] \
         [regexp -line {^inl_a_lsb = 0\.3000$} $output] [regexp -line {^lsb_c_na = 50\.000$} $output]
 } -result {1 1 1 1 1 1}
+
+test whole_script_accuracy {the script prints offsets, gain errors and branch match} -body {
+    set output [run_with [table_text [line 20e-9 6.35e-6] [line -5e-9 6.477e-6] [line 0 6.2e-6]]]
+    list [regexp -line {^offset_a_na = 20\.000$} $output] [regexp -line {^offset_b_na = -5\.000$} $output] \
+        [regexp -line {^gain_error_a_pct = -0\.315$} $output] [regexp -line {^gain_error_b_pct = 2\.079$} $output] \
+        [regexp -line {^gain_error_c_pct = -2\.362$} $output] \
+        [regexp -line {^branch_match_pct = 4\.3701$} $output] [regexp -line {^branch match: worst pair B-C$} $output]
+} -result {1 1 1 1 1 1 1}
 
 test whole_script_two_columns {a run folder with branches A and B alone fails} -body {
     set text "code current_a current_b\n"
