@@ -158,7 +158,7 @@ build/crossings/%/spec/table.md: $(CROSSING_INPUTS)
 
 RECORD_CONFIG  := records/records.toml
 RECORD_JOBS    ?= 3
-RECORDS        := ref_drift testmode_open top_10mhz noise compliance transfer powerup
+RECORDS        := ref_drift testmode_open top_10mhz noise compliance transfer powerup stack_pair
 RECORD_CORNERS := tt,slow,fast
 
 # record NAME, CONFIG, then the benches and options of signoff sim; a list
@@ -174,13 +174,15 @@ define record
 	@test -s build/records/$(1)/spec/table.md
 endef
 
-.PHONY: records records-summary $(RECORDS:%=records-%) records-ref-drift records-testmode-open records-top-10mhz
+.PHONY: records records-summary $(RECORDS:%=records-%) records-ref-drift records-testmode-open records-top-10mhz \
+        records-stack-pair
 
 records: records-model $(RECORDS:%=records-%) records-summary
 
 records-ref-drift: records-ref_drift
 records-testmode-open: records-testmode_open
 records-top-10mhz: records-top_10mhz
+records-stack-pair: records-stack_pair
 
 records-ref_drift: all
 	$(call record,ref_drift,$(RECORD_CONFIG),ref_drift --corner $(RECORD_CORNERS))
@@ -196,6 +198,10 @@ records-noise: all
 
 records-compliance: all
 	$(call record,compliance,$(RECORD_CONFIG),compliance --corner $(RECORD_CORNERS))
+
+# Two mirror source stacks of each kind on ideal sources, 80 samples a corner
+records-stack_pair: all
+	$(call record,stack_pair,$(RECORD_CONFIG),stack_pair --corner $(RECORD_CORNERS) --samples 80)
 
 # Curves of the datasheet from the CI configuration's own benches at tt: the
 # linearity sweep on two mismatch samples, and the power-up of codes 1 and
