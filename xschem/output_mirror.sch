@@ -24,31 +24,33 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBNC}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=nin}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {input cascode, IC 0.1 at 8.7 uA} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M2 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M2[4:0] l=0.18u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=l5 lab=nin}
 C {lab_pin.sym} -20 120 0 0 {name=l6 lab=ng}
 C {lab_pin.sym} 20 150 0 1 {name=l7 lab=nins1}
 C {lab_pin.sym} 20 120 0 1 {name=l8 lab=VSS}
-T {input source, WL 63 um2 for INL} 40 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input source, 63 um2 for INL; five instances of two
+fingers a segment, each with its own length draw;
+single fingers add 0.12 pF of fringe a stack} 40 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3[4:0] l=0.18u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l9 lab=nins1}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=ng}
 C {lab_pin.sym} 20 230 0 1 {name=l11 lab=nins2}
 C {lab_pin.sym} 20 200 0 1 {name=l12 lab=VSS}
 T {segment 2 of 5} 40 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M4 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M4[4:0] l=0.18u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 1 {name=l13 lab=nins2}
 C {lab_pin.sym} -20 280 0 0 {name=l14 lab=ng}
 C {lab_pin.sym} 20 310 0 1 {name=l15 lab=nins3}
 C {lab_pin.sym} 20 280 0 1 {name=l16 lab=VSS}
 T {segment 3 of 5} 40 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M5 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M5[4:0] l=0.18u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l17 lab=nins3}
 C {lab_pin.sym} -20 360 0 0 {name=l18 lab=ng}
 C {lab_pin.sym} 20 390 0 1 {name=l19 lab=nins4}
 C {lab_pin.sym} 20 360 0 1 {name=l20 lab=VSS}
 T {segment 4 of 5} 40 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M6 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M6[4:0] l=0.18u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l21 lab=nins4}
 C {lab_pin.sym} -20 440 0 0 {name=l22 lab=ng}
 C {lab_pin.sym} 20 470 0 1 {name=l23 lab=VSS}
@@ -60,31 +62,33 @@ C {lab_pin.sym} 430 0 0 0 {name=l34 lab=VBNC}
 C {lab_pin.sym} 470 30 0 1 {name=l35 lab=na}
 C {lab_pin.sym} 470 0 0 1 {name=l36 lab=VSS}
 T {branch A cascode, IC 0.1 at 8.7 uA} 490 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 120 0 0 {name=M10 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 120 0 0 {name=M10[4:0] l=0.18u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 90 0 1 {name=l37 lab=na}
 C {lab_pin.sym} 430 120 0 0 {name=l38 lab=ng}
 C {lab_pin.sym} 470 150 0 1 {name=l39 lab=nas1}
 C {lab_pin.sym} 470 120 0 1 {name=l40 lab=VSS}
-T {branch A source, WL 63 um2 for INL} 490 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 200 0 0 {name=M11 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {branch A source, 63 um2 for INL; five instances of two
+fingers a segment, each with its own length draw;
+single fingers add 0.12 pF of fringe a stack} 490 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 200 0 0 {name=M11[4:0] l=0.18u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 170 0 1 {name=l41 lab=nas1}
 C {lab_pin.sym} 430 200 0 0 {name=l42 lab=ng}
 C {lab_pin.sym} 470 230 0 1 {name=l43 lab=nas2}
 C {lab_pin.sym} 470 200 0 1 {name=l44 lab=VSS}
 T {segment 2 of 5} 490 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 280 0 0 {name=M12 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 280 0 0 {name=M12[4:0] l=0.18u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 250 0 1 {name=l45 lab=nas2}
 C {lab_pin.sym} 430 280 0 0 {name=l46 lab=ng}
 C {lab_pin.sym} 470 310 0 1 {name=l47 lab=nas3}
 C {lab_pin.sym} 470 280 0 1 {name=l48 lab=VSS}
 T {segment 3 of 5} 490 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 360 0 0 {name=M13 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 360 0 0 {name=M13[4:0] l=0.18u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 330 0 1 {name=l49 lab=nas3}
 C {lab_pin.sym} 430 360 0 0 {name=l50 lab=ng}
 C {lab_pin.sym} 470 390 0 1 {name=l51 lab=nas4}
 C {lab_pin.sym} 470 360 0 1 {name=l52 lab=VSS}
 T {segment 4 of 5} 490 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 440 0 0 {name=M14 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 440 0 0 {name=M14[4:0] l=0.18u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 410 0 1 {name=l53 lab=nas4}
 C {lab_pin.sym} 430 440 0 0 {name=l54 lab=ng}
 C {lab_pin.sym} 470 470 0 1 {name=l55 lab=VSS}
@@ -96,31 +100,33 @@ C {lab_pin.sym} 880 0 0 0 {name=l66 lab=VBNC}
 C {lab_pin.sym} 920 30 0 1 {name=l67 lab=nb}
 C {lab_pin.sym} 920 0 0 1 {name=l68 lab=VSS}
 T {branch B cascode, IC 0.1 at 8.7 uA} 940 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=M18 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=M18[4:0] l=0.18u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 90 0 1 {name=l69 lab=nb}
 C {lab_pin.sym} 880 120 0 0 {name=l70 lab=ng}
 C {lab_pin.sym} 920 150 0 1 {name=l71 lab=nbs1}
 C {lab_pin.sym} 920 120 0 1 {name=l72 lab=VSS}
-T {branch B source, WL 63 um2 for INL} 940 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M19 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {branch B source, 63 um2 for INL; five instances of two
+fingers a segment, each with its own length draw;
+single fingers add 0.12 pF of fringe a stack} 940 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M19[4:0] l=0.18u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l73 lab=nbs1}
 C {lab_pin.sym} 880 200 0 0 {name=l74 lab=ng}
 C {lab_pin.sym} 920 230 0 1 {name=l75 lab=nbs2}
 C {lab_pin.sym} 920 200 0 1 {name=l76 lab=VSS}
 T {segment 2 of 5} 940 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 280 0 0 {name=M20 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 280 0 0 {name=M20[4:0] l=0.18u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 250 0 1 {name=l77 lab=nbs2}
 C {lab_pin.sym} 880 280 0 0 {name=l78 lab=ng}
 C {lab_pin.sym} 920 310 0 1 {name=l79 lab=nbs3}
 C {lab_pin.sym} 920 280 0 1 {name=l80 lab=VSS}
 T {segment 3 of 5} 940 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 360 0 0 {name=M21 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 360 0 0 {name=M21[4:0] l=0.18u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 330 0 1 {name=l81 lab=nbs3}
 C {lab_pin.sym} 880 360 0 0 {name=l82 lab=ng}
 C {lab_pin.sym} 920 390 0 1 {name=l83 lab=nbs4}
 C {lab_pin.sym} 920 360 0 1 {name=l84 lab=VSS}
 T {segment 4 of 5} 940 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 440 0 0 {name=M22 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 440 0 0 {name=M22[4:0] l=0.18u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 410 0 1 {name=l85 lab=nbs4}
 C {lab_pin.sym} 880 440 0 0 {name=l86 lab=ng}
 C {lab_pin.sym} 920 470 0 1 {name=l87 lab=VSS}
@@ -132,31 +138,33 @@ C {lab_pin.sym} 1330 0 0 0 {name=l1066 lab=VBNC}
 C {lab_pin.sym} 1370 30 0 1 {name=l1067 lab=nc}
 C {lab_pin.sym} 1370 0 0 1 {name=l1068 lab=VSS}
 T {branch C cascode, IC 0.1 at 8.7 uA} 1390 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 120 0 0 {name=M58 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 120 0 0 {name=M58[4:0] l=0.18u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 90 0 1 {name=l1069 lab=nc}
 C {lab_pin.sym} 1330 120 0 0 {name=l1070 lab=ng}
 C {lab_pin.sym} 1370 150 0 1 {name=l1071 lab=ncs1}
 C {lab_pin.sym} 1370 120 0 1 {name=l1072 lab=VSS}
-T {branch C source, WL 63 um2 for INL} 1390 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 200 0 0 {name=M59 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {branch C source, 63 um2 for INL; five instances of two
+fingers a segment, each with its own length draw;
+single fingers add 0.12 pF of fringe a stack} 1390 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 200 0 0 {name=M59[4:0] l=0.18u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 170 0 1 {name=l1073 lab=ncs1}
 C {lab_pin.sym} 1330 200 0 0 {name=l1074 lab=ng}
 C {lab_pin.sym} 1370 230 0 1 {name=l1075 lab=ncs2}
 C {lab_pin.sym} 1370 200 0 1 {name=l1076 lab=VSS}
 T {segment 2 of 5} 1390 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 280 0 0 {name=M60 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 280 0 0 {name=M60[4:0] l=0.18u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 250 0 1 {name=l1077 lab=ncs2}
 C {lab_pin.sym} 1330 280 0 0 {name=l1078 lab=ng}
 C {lab_pin.sym} 1370 310 0 1 {name=l1079 lab=ncs3}
 C {lab_pin.sym} 1370 280 0 1 {name=l1080 lab=VSS}
 T {segment 3 of 5} 1390 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 360 0 0 {name=M61 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 360 0 0 {name=M61[4:0] l=0.18u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 330 0 1 {name=l1081 lab=ncs3}
 C {lab_pin.sym} 1330 360 0 0 {name=l1082 lab=ng}
 C {lab_pin.sym} 1370 390 0 1 {name=l1083 lab=ncs4}
 C {lab_pin.sym} 1370 360 0 1 {name=l1084 lab=VSS}
 T {segment 4 of 5} 1390 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 440 0 0 {name=M62 l=0.18u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 440 0 0 {name=M62[4:0] l=0.18u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 410 0 1 {name=l1085 lab=ncs4}
 C {lab_pin.sym} 1330 440 0 0 {name=l1086 lab=ng}
 C {lab_pin.sym} 1370 470 0 1 {name=l1087 lab=VSS}
