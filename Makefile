@@ -158,7 +158,8 @@ build/crossings/%/spec/table.md: $(CROSSING_INPUTS)
 
 RECORD_CONFIG  := records/records.toml
 RECORD_JOBS    ?= 3
-RECORDS        := ref_drift testmode_open top_10mhz noise compliance transfer powerup stack_pair
+RECORDS        := ref_drift testmode_open top_10mhz noise compliance transfer powerup stack_pair \
+                  offset_path
 RECORD_CORNERS := tt,slow,fast
 
 # record NAME, CONFIG, then the benches and options of signoff sim; a list
@@ -175,7 +176,7 @@ define record
 endef
 
 .PHONY: records records-summary $(RECORDS:%=records-%) records-ref-drift records-testmode-open records-top-10mhz \
-        records-stack-pair
+        records-stack-pair records-offset-path
 
 records: records-model $(RECORDS:%=records-%) records-summary
 
@@ -183,6 +184,7 @@ records-ref-drift: records-ref_drift
 records-testmode-open: records-testmode_open
 records-top-10mhz: records-top_10mhz
 records-stack-pair: records-stack_pair
+records-offset-path: records-offset_path
 
 records-ref_drift: all
 	$(call record,ref_drift,$(RECORD_CONFIG),ref_drift --corner $(RECORD_CORNERS))
@@ -202,6 +204,10 @@ records-compliance: all
 # Two mirror source stacks of each kind on ideal sources, 80 samples a corner
 records-stack_pair: all
 	$(call record,stack_pair,$(RECORD_CONFIG),stack_pair --corner $(RECORD_CORNERS) --samples 80)
+
+# Currents into SUM and branch A at code 0, no mismatch
+records-offset_path: all
+	$(call record,offset_path,$(RECORD_CONFIG),offset_path --corner $(RECORD_CORNERS) --samples 0)
 
 # Curves of the datasheet from the CI configuration's own benches at tt: the
 # linearity sweep on two mismatch samples, and the power-up of codes 1 and

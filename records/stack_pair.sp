@@ -42,6 +42,14 @@ xm8 d g s 0 sg13_lv_nmos w=7u l={length + length_shift} ng=1 m=1
 xm9 d g s 0 sg13_lv_nmos w=7u l={length + length_shift} ng=1 m=1
 .ends split_segment
 
+.subckt paired_segment d g s length=0.18u
+xm0 d g s 0 sg13_lv_nmos w=14u l={length + length_shift} ng=2 m=1
+xm1 d g s 0 sg13_lv_nmos w=14u l={length + length_shift} ng=2 m=1
+xm2 d g s 0 sg13_lv_nmos w=14u l={length + length_shift} ng=2 m=1
+xm3 d g s 0 sg13_lv_nmos w=14u l={length + length_shift} ng=2 m=1
+xm4 d g s 0 sg13_lv_nmos w=14u l={length + length_shift} ng=2 m=1
+.ends paired_segment
+
 .subckt wide_split_segment d g s length=0.18u
 xm0 d g s 0 sg13_lv_nmos w=7u l={length + length_shift} ng=1 m=1
 xm1 d g s 0 sg13_lv_nmos w=7u l={length + length_shift} ng=1 m=1
@@ -78,6 +86,14 @@ x3 n2 g n3 split_segment length=0.18u
 x4 n3 g n4 split_segment length=0.18u
 x5 n4 g 0 split_segment length=0.18u
 .ends five_018_split
+
+.subckt five_018_pairs d g
+x1 d g n1 paired_segment length=0.18u
+x2 n1 g n2 paired_segment length=0.18u
+x3 n2 g n3 paired_segment length=0.18u
+x4 n3 g n4 paired_segment length=0.18u
+x5 n4 g 0 paired_segment length=0.18u
+.ends five_018_pairs
 
 .subckt five_018_wide d g
 x1 d g n1 wide_split_segment length=0.18u
@@ -122,56 +138,72 @@ x1 d g 0 split_segment length=0.9u
 * Pairs
 * -----------------------------------------------------------------------------
 * Names end in the stack's name, which the readings below rebuild from the
-* list of stacks.
+* list of stacks. Each pair's gate has a meter of its own, for its AC
+* current.
 
+vgate_five_018 gate gate_five_018 0
 vfirst_five_018 first_five_018 0 {vdrain}
-xfirst_five_018 first_five_018 gate five_018
+xfirst_five_018 first_five_018 gate_five_018 five_018
 vsecond_five_018 second_five_018 0 {vdrain}
-xsecond_five_018 second_five_018 gate five_018
+xsecond_five_018 second_five_018 gate_five_018 five_018
 
+vgate_five_018_split gate gate_five_018_split 0
 vfirst_five_018_split first_five_018_split 0 {vdrain}
-xfirst_five_018_split first_five_018_split gate five_018_split
+xfirst_five_018_split first_five_018_split gate_five_018_split five_018_split
 vsecond_five_018_split second_five_018_split 0 {vdrain}
-xsecond_five_018_split second_five_018_split gate five_018_split
+xsecond_five_018_split second_five_018_split gate_five_018_split five_018_split
 
+vgate_five_018_pairs gate gate_five_018_pairs 0
+vfirst_five_018_pairs first_five_018_pairs 0 {vdrain}
+xfirst_five_018_pairs first_five_018_pairs gate_five_018_pairs five_018_pairs
+vsecond_five_018_pairs second_five_018_pairs 0 {vdrain}
+xsecond_five_018_pairs second_five_018_pairs gate_five_018_pairs five_018_pairs
+
+vgate_five_018_wide gate gate_five_018_wide 0
 vfirst_five_018_wide first_five_018_wide 0 {vdrain}
-xfirst_five_018_wide first_five_018_wide gate five_018_wide
+xfirst_five_018_wide first_five_018_wide gate_five_018_wide five_018_wide
 vsecond_five_018_wide second_five_018_wide 0 {vdrain}
-xsecond_five_018_wide second_five_018_wide gate five_018_wide
+xsecond_five_018_wide second_five_018_wide gate_five_018_wide five_018_wide
 
+vgate_four_0225_split gate gate_four_0225_split 0
 vfirst_four_0225_split first_four_0225_split 0 {vdrain}
-xfirst_four_0225_split first_four_0225_split gate four_0225_split
+xfirst_four_0225_split first_four_0225_split gate_four_0225_split four_0225_split
 vsecond_four_0225_split second_four_0225_split 0 {vdrain}
-xsecond_four_0225_split second_four_0225_split gate four_0225_split
+xsecond_four_0225_split second_four_0225_split gate_four_0225_split four_0225_split
 
+vgate_three_030_split gate gate_three_030_split 0
 vfirst_three_030_split first_three_030_split 0 {vdrain}
-xfirst_three_030_split first_three_030_split gate three_030_split
+xfirst_three_030_split first_three_030_split gate_three_030_split three_030_split
 vsecond_three_030_split second_three_030_split 0 {vdrain}
-xsecond_three_030_split second_three_030_split gate three_030_split
+xsecond_three_030_split second_three_030_split gate_three_030_split three_030_split
 
+vgate_two_045 gate gate_two_045 0
 vfirst_two_045 first_two_045 0 {vdrain}
-xfirst_two_045 first_two_045 gate two_045
+xfirst_two_045 first_two_045 gate_two_045 two_045
 vsecond_two_045 second_two_045 0 {vdrain}
-xsecond_two_045 second_two_045 gate two_045
+xsecond_two_045 second_two_045 gate_two_045 two_045
 
+vgate_two_045_split gate gate_two_045_split 0
 vfirst_two_045_split first_two_045_split 0 {vdrain}
-xfirst_two_045_split first_two_045_split gate two_045_split
+xfirst_two_045_split first_two_045_split gate_two_045_split two_045_split
 vsecond_two_045_split second_two_045_split 0 {vdrain}
-xsecond_two_045_split second_two_045_split gate two_045_split
+xsecond_two_045_split second_two_045_split gate_two_045_split two_045_split
 
+vgate_one_090 gate gate_one_090 0
 vfirst_one_090 first_one_090 0 {vdrain}
-xfirst_one_090 first_one_090 gate one_090
+xfirst_one_090 first_one_090 gate_one_090 one_090
 vsecond_one_090 second_one_090 0 {vdrain}
-xsecond_one_090 second_one_090 gate one_090
+xsecond_one_090 second_one_090 gate_one_090 one_090
 
+vgate_one_090_split gate gate_one_090_split 0
 vfirst_one_090_split first_one_090_split 0 {vdrain}
-xfirst_one_090_split first_one_090_split gate one_090_split
+xfirst_one_090_split first_one_090_split gate_one_090_split one_090_split
 vsecond_one_090_split second_one_090_split 0 {vdrain}
-xsecond_one_090_split second_one_090_split gate one_090_split
+xsecond_one_090_split second_one_090_split gate_one_090_split one_090_split
 
 .control
 set num_threads=1
-set stacks = ( five_018 five_018_split five_018_wide four_0225_split three_030_split two_045 two_045_split one_090 one_090_split )
+set stacks = ( five_018 five_018_split five_018_pairs five_018_wide four_0225_split three_030_split two_045 two_045_split one_090 one_090_split )
 
 * -----------------------------------------------------------------------------
 * Gate sweep
@@ -223,6 +255,23 @@ foreach stack $stacks
     print match_{$stack}_pct gate_{$stack}_mv gate_zero_{$stack}_mv leak_{$stack}_na slope_{$stack}_per_v
   end
 end
+
+* -----------------------------------------------------------------------------
+* Gate capacitance
+* -----------------------------------------------------------------------------
+* Every stack at the gate voltage of today's stack at full scale, so that the
+* stacks of 70 / 0.18 um compare at one operating point.
+
+let gate_today = {$sweep_plot}.gate_five_018_mv / 1000
+alter vgate dc = $&gate_today
+alter vgate acmag = 1
+ac lin 1 100k 100k
+foreach stack $stacks
+  let capacitance_{$stack}_ff = 1e15 * imag(i(vgate_$stack)) / (2 * pi * 100e3) / 2
+  print capacitance_{$stack}_ff
+end
+alter vgate dc = 0
+alter vgate acmag = 0
 
 * -----------------------------------------------------------------------------
 * Length sensitivity

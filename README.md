@@ -155,11 +155,13 @@ clone. Other targets:
 | `make layout` | the drawn unit array, `build/layout/dac_array.gds`, from `layout/dac_array.py` |
 | `make model` | the Verilog-A model compiled by OpenVAF, `build/model/argbiasdac_model.osdi` |
 | `make flow` | the test sequencer through the kit's stock OpenROAD flow, under `build/flow` |
-| `make records` | the records outside CI (model at every corner and temperature, reference drift, test mode with the other pins open, the 10 MHz walk, noise, compliance, curves' runs) under `build/records` |
+| `make records` | the records outside CI (model at every corner and temperature, reference drift, test mode with the other pins open, the 10 MHz walk, noise, compliance, curves' runs, the mirror's stack pairs and its currents at code 0) under `build/records` |
+| `make records-stack-pair` | two mirror source stacks of each candidate kind on ideal sources, 80 samples at each corner |
 | `make plots` | `doc/dac_array_layout.png` from that GDS; with `RUN=build/records` also the datasheet's curves |
 | `make crossings` | every block's shortest bench at the crossing corners of `crossings/crossings.toml`, with the table in `build/crossings/table.md` |
 | `make linearity-full` | the linearity sweep with every code held 10 us, at every corner and sample |
 | `make linearity-draws` | the linearity sweep on two mismatch draws that CI does not use (`DRAW_SEEDS`), at slow and fast |
+| `tclsh meas/accuracy.tcl RUN` | the datasheet's accuracy table (offset, gain error, branch match) from a linearity run's folder |
 
 ## Tools
 
