@@ -368,6 +368,39 @@ output mirror's input stack at twice its size through the branch-gain row
 through the sequencer bench (274 failed checks) and a unit of bit 5 wired
 to bit 4 through LVS.
 
+4.1 Output accuracy
+-------------------
+
+The offset is the current that a pin sinks at code 0. The gain error is
+the span from code 0 to code 127 against the nominal 6.35 uA, after the
+tester's trim on IOUTA at 27 C (section 5), so at slow and fast it carries
+the reference's drift from 27 C (section 8.1). The branch match is the
+largest full-scale difference between two of IOUTA, IOUTB and IOUTC, over
+the mean of the two. The following table gives each figure over the 20
+samples of the sign-off draw at every corner, the offset and the gain error
+over the three pins together (linearity bench at commit f72f5cf, output
+mirror of five instances a stack segment, schematic blocks and the
+extracted array, table made by ``tclsh meas/accuracy.tcl RUN``).
+
+====== ===================== ======= ======== ======== ========
+Corner Figure                Samples     Mean    Sigma    Worst
+====== ===================== ======= ======== ======== ========
+tt     Offset at code 0 (nA)      20    7.424    9.201   27.047
+tt     Gain error (%)             20   -0.795    2.338   -5.929
+tt     Branch match (%)           20    2.789    1.324    5.364
+slow   Offset at code 0 (nA)      20    2.889    8.077   21.862
+slow   Gain error (%)             20  -26.870    2.340  -30.948
+slow   Branch match (%)           20    3.450    1.658    6.709
+fast   Offset at code 0 (nA)      20   26.121   14.118   55.699
+fast   Gain error (%)             20   53.966    2.788   60.899
+fast   Branch match (%)           20    2.270    1.065    4.331
+====== ===================== ======= ======== ======== ========
+
+The project's row branch_match holds the worst branch match of every
+sample at 12% (design notes, section 3.5.1). Before the stacks were
+drawn as five instances a segment, the same draw gave branch match up to
+10.3% at slow, with a sigma of 4.0% between two branches.
+
 5. Trim procedure
 =================
 

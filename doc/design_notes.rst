@@ -36,7 +36,8 @@ bound it. The output mirror is given at full scale with its pedestal, where
 the trimmed current is 4.66, 6.30 and 9.78 uA at slow, typical and fast
 (model bench, extracted array, CI run of 1340237) and the pedestal 0.12,
 0.16 and 0.25 uA. A stack of five segments counts as one device of W/L
-70 / 0.9 um.
+70 / 0.9 um, and each segment is five instances of two fingers (section
+3.5.1).
 
 ======================== ============ ========= ======= ======= ======= =====================================
 Device                   W / L (um)   Current   IC slow IC tt   IC fast Bound that sets it
@@ -80,7 +81,8 @@ of gm/I from code 1 to full scale.
    mux's normal gates (20 um NMOS and PMOS) drop about 1 mV, and the
    cascode keeps 32.3 mV and the source stack's top segment 32.6 mV above
    the model's saturation voltage (row stack_margin, headroom bench, slow,
-   CI run of 1340237). The margins come from five segments of 70 um in
+   CI run of 1340237, and the same with the stacks' instances of section
+   3.5.1 at commit f72f5cf). The margins come from five segments of 70 um in
    each stack, whose lower segments drop less than seven of 50 um, and
    from a VBNC generator one segment shorter, which moves 6 mV from the
    source to the cascode (design failures, 3.16). Full scale then moves
@@ -92,20 +94,23 @@ of gm/I from code 1 to full scale.
    At ff and 85 C a long mirror source of W/L 21 leaks about 150 nA at
    VGS = 0, more than code 1 (69 nA). The sources are therefore stacks of
    short segments of L 0.18 um, where the kit's threshold is higher. Each
-   stack of five 70 um segments leaks about 12 nA at VGS = 0 at fast, but
-   the pedestal keeps every stack at 3.2 LSB or more, so the mirror gate
-   never falls to VSS and the leakage is only part of the regulated
-   current. The first three steps lie within 0.107 LSB of the endpoint LSB
-   on every mismatch sample (row low_codes, worst at fast sample 12, CI run
-   of 1340237).
+   stack of five 70 um segments leaks about 29 nA at VGS = 0 with its drain
+   at 0.18 V at fast (stack pair record, section 3.5.1), but the pedestal
+   keeps every stack at 3.2 LSB or more, so the mirror gate never falls to
+   VSS and the leakage is only part of the regulated current. The first
+   three steps lie within 0.103 LSB of the endpoint LSB on every mismatch
+   sample (row low_codes, worst at slow sample 14, runs at commit
+   f72f5cf).
 
 3.4 Start-up time
    VBP carries the gates of 167 unit sources, about 1040 um2. The master is
    fed 2 uA (1.5 uA at -20 C) and settles within the 10 us ramp. The
    cascodes stay under 1 um2 each so that VBPC is light, and VBPC has a
    0.6 pF capacitor to VSS so that it rises from below. The output settles
-   4.01 us after the end of the ramp at slow, code 1 being the later (row
-   startup, CI run of 1340237).
+   4.70 us after the end of the ramp at slow, code 1 being the later (row
+   startup, run at commit f72f5cf). The stacks' instances of section 3.5.1
+   added 0.22 pF on the mirror gate and 0.69 us here, from 4.01 us in the
+   CI run of 1340237.
 
 3.5 Mirror matching against loop speed
    Each branch copies SUM through its own source stack, and the threshold
@@ -115,10 +120,11 @@ of gm/I from code 1 to full scale.
    of 31.5 um2 left INL at 1.005 LSB on one sample (design failures, 3.12).
    Every stack now has 63 um2 of gate, which halves the threshold term and
    cuts the full-scale IC to a quarter, and a fourth stack, branch C's,
-   shares the gate. The gate then carries 1.95 pF at slow and low codes and
+   shares the gate. The gate then carried 1.95 pF at slow and low codes and
    2.3 pF at full scale (AC at the gate of the four stacks, schematic),
    about 2.8 times the first cut's, which scaled by gate area is near
-   0.7 pF.
+   0.7 pF. The stacks' five instances a segment (section 3.5.1) add the
+   kit's outer fringe of every instance, 0.22 pF more in all.
 
    The OTA drives the gate, a Miller capacitor (0.15 pF with 1.1 Mohm) runs
    from SUM to the gate, and the loop's second pole lies near
@@ -135,28 +141,31 @@ of gm/I from code 1 to full scale.
    input stack runs at 159 nA, gm_in is 5.6 uS and the second pole moves to
    about 2.5 Mrad/s (400 kHz). The following table gives the hand estimate
    of that pole beside the loop's crossover and phase margin from the
-   stability bench (CI run of 1340237).
+   stability bench, with the stacks of section 3.5.1 (runs at commit
+   f72f5cf, schematic blocks and the extracted array).
 
    ====== ==== ======== ======= ================ ========= ============
    Corner Code gm_in    C_g     Second pole,     Crossover Phase margin
                                 hand estimate
    ====== ==== ======== ======= ================ ========= ============
-   slow   1    5.6 uS   1.95 pF 400 kHz          247 kHz   69.2 deg
-   slow   127  150 uS   2.3 pF  10 MHz           1.11 MHz  82.8 deg
-   fast   1    7.7 uS   2.1 pF  540 kHz          479 kHz   68.9 deg
-   fast   127  230 uS   2.4 pF  14 MHz           2.41 MHz  94.1 deg
+   slow   1    5.6 uS   2.17 pF 360 kHz          231 kHz   66.8 deg
+   slow   127  150 uS   2.52 pF 9.1 MHz          989 kHz   85.0 deg
+   fast   1    7.7 uS   2.32 pF 490 kHz          449 kHz   68.5 deg
+   fast   127  230 uS   2.62 pF 12.8 MHz         2.00 MHz  100.0 deg
    ====== ==== ======== ======= ================ ========= ============
 
-   At tt the margin is 64.1 deg at code 1 (327 kHz) and 86.4 deg at code
-   127, and at ss with bcs passives, where the first cut had 43 deg, it is
-   54.4 deg (section 7). Because the stacks never leave regulation, code 0
+   At tt the margin is 62.6 deg at code 1 (306 kHz) and 90.6 deg at code
+   127. With one instance a segment it was 69.2 and 82.8 deg at slow and
+   64.1 and 86.4 deg at tt (CI run of 1340237), and at ss with bcs
+   passives, where the first cut had 43 deg, it was 54.4 deg (section 7). Because the stacks never leave regulation, code 0
    is no longer a dead state: the first step carries neither the OTA's
    offset nor the keeper's current (design review, finding 24), and code 0
-   at fast no longer depends on the stacks' leakage. The only offset at
-   code 0 is the mismatch of a branch's pedestal source against the
-   input's, near 2 nA a sigma at slow. The pedestal costs 0.64 uA of supply
-   current at tt (row iq, 5.46 uA at tt) and about 0.1% of the swing row,
-   and its sources are 0.5 / 4 um at m = 16 for their output resistance.
+   at fast no longer depends on the stacks' leakage. At slow the offset at
+   code 0 is mostly the mismatch of a branch's pedestal source against the
+   input's, and at fast it is set by the gate drive (section 3.5.2). The
+   pedestal costs 0.64 uA of supply current at tt (row iq, 5.46 uA at tt)
+   and about 0.1% of the swing row, and its sources are 0.5 / 4 um at
+   m = 16 for their output resistance.
 
    After a step from 127 to 0 the input stack still sinks full scale, SUM
    falls to VSS, and with the larger gate the pins went negative for some
@@ -165,10 +174,11 @@ of gm/I from code 1 to full scale.
    and half of its current pulls the gate down. The gate then falls only
    while the input stack sinks more than the array gives, and the pull-down
    stops by itself. In regulation the clamp carries about 2.5 nA, a
-   constant part of the pedestal. Code steps settle within 4.71 us at slow,
-   the step from 0 to 127 being the longest, 3.27 us at tt and 1.85 us at
-   fast (row code_step, CI run of 1340237), and INL is at most 0.578 LSB
-   on the sign-off draw.
+   constant part of the pedestal. Code steps settle within 4.92 us at slow,
+   the step from 0 to 127 being the longest, 3.33 us at tt and 1.95 us at
+   fast (row code_step, runs at commit f72f5cf, against 4.71, 3.27 and
+   1.85 us with one instance a segment), and INL is at most 0.464 LSB
+   on the sign-off draw (0.578 LSB before).
 
    The options set aside are given in the following table with their
    trades.
@@ -192,6 +202,174 @@ of gm/I from code 1 to full scale.
                                    the pins' drain junctions into an unpowered supply
                                    (section 3.6).
    =============================== ===================================================
+
+3.5.1 Branch match
+   Branches A, B and C are specified 1:1, and each copies SUM through a
+   stack of its own. The full-scale mismatch of two branches is therefore
+   the current ratio of their two stacks at one gate and drain voltage,
+   while the input stack's own error is common to every branch and cancels.
+   The kit draws every mismatch term for each instance. The threshold
+   (3.9 mV um) and current factor (0.5% um) terms are divided by the square
+   root of the instance's area, but the width (4 nm) and length (2 nm) draws
+   are not, and all fingers of one instance share them. In weak inversion a
+   stack of equal segments acts as one device that follows the mean
+   threshold and the mean length of its N instances, so one stack of area
+   WL moves with
+
+   .. code-block:: text
+
+      sigma_I / I = sqrt( (gm/I x 3.9 mV um)^2 / WL + (0.5 % um)^2 / WL
+                          + (4 nm / W_i)^2 / N + S_L^2 / N )
+
+   where W_i is one instance's width and S_L is the current that 2 nm more
+   on every segment takes away at a fixed gate. Two stacks
+   differ by sqrt(2) times this. The stack pair record measures gm/I and S_L
+   of each geometry and the sigma of the ratio of two stacks over 80
+   samples, both drains at 0.18 V, the first stack at full scale with its
+   pedestal (``make records-stack-pair``, run at commit 6c37f5e, kit devices
+   on ideal sources). At slow (ss, -20 C, 4.78 uA) gm/I is 32 /V and
+   S_L is 5.0% at L 0.18 um, 3.2% at 0.225 um, 1.7% at 0.3 um, 0.7% at
+   0.45 um and 0.14% at 0.9 um. The following table gives each term for a
+   pair of stacks at slow beside the record's sigma. Each stack is named by
+   its segment, the number of segments and the instances a segment, and N
+   counts the instances of one stack.
+
+   ============================== === ===== ========= ====== ===== ====== ========= ======
+   Stack (W / L of a segment)     N   WL    Threshold Factor Width Length Kit terms Record
+                                      um2   %         %      %     %      %         %
+   ============================== === ===== ========= ====== ===== ====== ========= ======
+   70 / 0.18, five, one each      5   63    2.22      0.09   0.00  3.18   3.89      4.19
+   70 / 0.18, five, one a finger  50  63    2.22      0.09   0.01  1.01   2.44      2.58
+   70 / 0.18, five, two fingers   25  63    2.22      0.09   0.01  1.42   2.64      2.47
+   98 / 0.18, five, one a finger  70  88    1.94      0.08   0.01  0.88   2.13      2.29
+   70 / 0.225, four, one a finger 40  63    2.27      0.09   0.01  0.71   2.38      2.71
+   70 / 0.3, three, one a finger  30  63    2.32      0.09   0.01  0.44   2.36      2.36
+   70 / 0.45, two, one each       2   63    2.37      0.09   0.01  0.71   2.47      2.49
+   70 / 0.45, two, one a finger   20  63    2.37      0.09   0.02  0.22   2.38      2.53
+   70 / 0.9, one                  1   63    2.40      0.09   0.01  0.19   2.41      2.41
+   70 / 0.9, one a finger         10  63    2.40      0.09   0.03  0.06   2.40      2.60
+   ============================== === ===== ========= ====== ===== ====== ========= ======
+
+   The threshold term sets a floor near 2.2% for 63 um2 at this IC, and
+   what today's five instances add is the length term. Eighty samples
+   estimate a sigma only to about 8% (one sigma), which accounts for the
+   gaps between the two last columns. The nominal figures that the remedies trade against come
+   from the same record and are given in the following table: the gate
+   voltage at full scale at slow and fast, at code 0 (the pedestal alone)
+   at fast, and the leakage at VGS = 0 at fast. They depend on the
+   geometry alone, while the gate capacitance also depends on the
+   instances: at slow and 417 mV a stack of five instances of 70 / 0.18 um
+   has 0.38 pF, of 25 instances of two fingers 0.44 pF, and of 50 single
+   fingers 0.50 pF.
+
+   ============================== ========= ========= ========= ========
+   Stack (W / L of a segment)     Gate,     Gate,     Gate,     Leakage,
+                                  slow      fast      code 0,   fast
+                                                      fast
+   ============================== ========= ========= ========= ========
+   70 / 0.18, five (today)        417 mV    248 mV    90 mV     29 nA
+   98 / 0.18, five                407 mV    233 mV    76 mV     41 nA
+   70 / 0.225, four               382 mV    212 mV    58 mV     61 nA
+   70 / 0.3, three                346 mV    178 mV    27 mV     129 nA
+   70 / 0.45, two                 308 mV    144 mV    -4 mV     280 nA
+   70 / 0.9, one                  264 mV    108 mV    -38 mV    670 nA
+   ============================== ========= ========= ========= ========
+
+   Longer segments buy little, because the threshold term stays, and they
+   cost leakage and gate voltage at fast. With 0.45 or 0.9 um a stack leaks
+   more than the 250 nA pedestal at VGS = 0, so code 0 would need the gate
+   below VSS. With 0.225 or 0.3 um the gate at code 0 and fast falls from
+   90 mV to 58 or 27 mV, further into the range where the OTA's pull-down
+   leaves saturation and the offset at code 0 grows (section 3.5.2). A
+   wider stack (98 um, 88 um2) reaches 2.13% by the kit's terms, but its
+   gate is 40% larger, and by the rule of section 3.5 the pedestal would
+   have to grow with it, about 0.26 uA more at tt against iq's margin of
+   0.54 uA. The length draw
+   is therefore spread over more instances at today's geometry, which keeps
+   the gate voltage, the leakage, the pedestal and the stack margins. One
+   instance a finger would reach 2.44%, but the kit counts its outer fringe
+   capacitance once an instance, which adds 0.12 pF a stack and took the
+   code step from 0 to 127 to 5.16 us at slow (design failures, 3.17).
+   Each segment is therefore five instances of two fingers (14 / 0.18 um,
+   ng = 2), 25 a stack and 100 in all, which add 0.05 pF a stack. The pair
+   sigma falls from 4.19% to 2.47% at slow, 1.98% at tt and 1.61% at fast
+   in the record, and to 2.64%, 2.13% and 1.72% by the kit's terms. By the
+   kit's terms, 2.5% at slow needs one instance a finger (2.44%), and with
+   it a pedestal a quarter larger (about 0.16 uA more at tt) or more OTA
+   current for the step from 0 to 127, which belongs to the gate drive's
+   next change. VBNC's replica stays as it is, because the stacks' nominal
+   gate voltage, leakage and drain voltages do not change with the
+   instances.
+
+   On the whole circuit, the following table gives the rows that the
+   change could move, with the stacks of five instances a segment (runs at
+   commit f72f5cf), beside the stacks of one instance a segment (CI run of
+   1340237, design review finding 32 for branch match, and runs at 459dc89
+   for code_step, stability and startup at slow). Every run has schematic
+   blocks and the extracted array, and the sign-off draw of 20 samples
+   where a row has samples.
+
+   ============ ========== ====== ====== ====== ========================
+   Row          Limit      tt     slow   fast   One instance a segment,
+                                                tt, slow, fast
+   ============ ========== ====== ====== ====== ========================
+   inl          1 LSB      0.332  0.417  0.464  0.578 at the worst corner
+   dnl          0.7 LSB    0.331  0.446  0.256  0.421 at the worst corner
+   low_codes    0.3 LSB    0.068  0.103  0.101  0.107 at fast
+   branch_match 12 %       5.36   6.71   4.33   8.0, 10.3, 6.4
+   stack_margin 30 mV             32.3          32.3 at slow
+   stability    45 deg     62.6   66.8   68.5   64.1, 69.2, 68.9
+   code_step    5 us       3.33   4.92   1.95   3.27, 4.71, 1.85
+   startup      5 us       2.01   4.70   1.42   4.01 at slow
+   swing        2 %               0.92          0.92 at slow
+   ============ ========== ====== ====== ====== ========================
+
+   The row branch_match judges the largest full-scale mismatch between two
+   branches, over the mean of the two, on every sample. Between two pins
+   the pedestal raises the stacks' sigma by (I_FS + I_ped) / I_FS, so the
+   larger of the kit's terms and the record gives 2.18%, 2.71% and 1.77%
+   at tt, slow and fast. The worst of three branches is their range, and
+   for three normal draws of sigma s the range passes 6.09 s with a chance
+   of 5e-5, so that the worst of 20 samples passes it on about one draw in
+   a thousand. That is 4.30 times the pair sigma: 9.4%, 11.7% and 7.6%.
+   The limit is therefore 12%, set by slow. On the sign-off draw the worst
+   is 5.36%, 6.71% and 4.33%, and the pairs of the three branches give a
+   sigma of 2.31%, 2.86% and 1.88%.
+
+3.5.2 Offset at code 0
+   At code 0 the input stack sinks the pedestal and whatever else flows
+   into SUM, and every branch copies it and returns only its own pedestal.
+   The offset path record reads each current at code 0 with no mismatch,
+   given in the following table (``make records-offset-path``, run at
+   commit 6c37f5e, schematic blocks and the extracted array).
+
+   ====== ====== ====== ======== ====== ====== ====== ======== ====== ====== =========
+   Corner Offset Input  Pedestal Clamp  Keeper Stack  Pedestal VSUM   Gate   Pull-down
+          at A   stack  in                     A      at A     less          margin
+                                                               SUM
+          nA     nA     nA       nA     nA     nA     nA       mV     mV     mV
+   ====== ====== ====== ======== ====== ====== ====== ======== ====== ====== =========
+   tt     6.2    142.1  136.9    4.4    0.9    142.6  136.4    5.0    197    38
+   slow   2.6    102.0  99.8     1.9    0.3    102.2  99.6     2.5    307    170
+   fast   28.0   231.9  207.4    18.0   6.5    235.3  206.7    20.1   86     -92
+   ====== ====== ====== ======== ====== ====== ====== ======== ====== ====== =========
+
+   At fast the mirror gate sits at 86 mV at code 0, and the top segment of
+   the OTA's output pull-down (XM34) is 92 mV short of its saturation
+   voltage. Its current falls below that of the OTA's diode, and the OTA
+   balances with SUM 20 mV below VSUM. The SUM clamp, which engages fully
+   at 40 mV below VSUM, then carries 18.0 nA into SUM and the keeper
+   another 6.5 nA, so the input stack sinks 24.5 nA beyond its pedestal,
+   which every branch copies. Branch A's stack, whose cascode drain sits at
+   0.6 V against SUM's 0.27 V, carries 3.4 nA (1.5%) more than the input
+   stack, and the two pedestals differ by 0.7 nA. Together these give the
+   28.0 nA at IOUTA. The stacks' own leakage at VGS = 0 (29 nA) is not on
+   the path, since the gate never reaches VSS. At tt and slow the
+   pull-down stays saturated and the same terms give 6.2 and 2.6 nA. Over
+   the sign-off draw the offset at fast has a mean of 26.1 nA and a worst
+   of 55.7 nA, against a mean of 34 nA with today's stacks. A gate drive
+   whose pull-down stays saturated down to the gate's code-0 level at fast
+   would remove the clamp's and the keeper's share.
 
 3.6 Start-up overshoot
    At slow the reference starts near the end of the supply ramp, when the

@@ -261,6 +261,23 @@ that failed, its cause and the fix that went into the design.
    VBNC by 6 mV and moves that margin from the source to the cascode. The
    margins are now 32.3 mV and 32.6 mV.
 
+3.17 Gate capacitance of one instance a finger
+   With every finger of the four source stacks an instance of its own (ten
+   of 7 / 0.18 um a segment, so that each draws its own length), the code
+   step from 0 to 127 took 5.16 us at slow against 4.71 us before, over the
+   5 us of row code_step, and the phase margin fell from 69.2 to 64.3 deg
+   (codestep and stability benches, no mismatch). Junction areas set to
+   those of a ten-finger device changed the step by 2 ns. The cause is the
+   kit's outer fringe capacitance, which it counts once an instance for a
+   device of several fingers (cfrw divided by ng). At slow one instance of
+   7 / 0.18 um has 10.5 fF of gate and one of ten fingers 79.4 fF, so ten
+   instances add 25 fF a segment and 0.5 pF on the mirror gate. Fix: five
+   instances of two fingers (14 / 0.18 um, ng = 2) a segment, which add
+   0.22 pF, and the step takes 4.92 us, the phase margin 66.8 deg and the
+   start-up 4.70 us at slow (4.01 us before). The pair sigma is then 2.64%
+   by the kit's terms against 2.44% with one instance a finger (design
+   notes, 3.5.1).
+
 4. Testbenches
 ==============
 
@@ -437,6 +454,26 @@ that failed, its cause and the fix that went into the design.
    steps of 0.5 us and of 0.2 us, both reading von 0.707 V, and still
    stopped with steps of 1 us. Fix: the bench steps its ramp at up to
    0.5 us again, as before design failures 6.5.
+
+4.17 Servoed gates of the stack pair record
+   The first stack pair record held each pair's gate with an ideal
+   amplifier so that the first stack carried its current. The operating
+   point of all pairs together failed with "timestep too small" on 2 of 80
+   samples at slow, and at every corner once the stacks' length was
+   shifted for the sensitivity run. A current source into the first drain
+   leaves that node without a DC path whenever the stack is off, and a gate
+   set from the current error alone could not be started at all. Fix: both
+   drains sit on 0.18 V sources and the common gate is swept in 1 mV steps,
+   each figure read where the first stack crosses its current.
+
+4.18 Stack segments that ngspice cannot address
+   With the mirror's segments written as vectored instances, their names
+   (xm10[4] and so on) hold brackets, and ngspice takes the first bracket of
+   an @ vector for its parameter, so the headroom bench could not read the
+   top segment's vds and vdss. Fix: the bench reads them on a probe of the
+   same size outside the circuit, driven through unity followers to the
+   segment's gate, drain and source voltages; at slow it reads the same
+   32.6 mV as the direct reading of the one-instance segment before.
 
 5. Unit array
 =============
