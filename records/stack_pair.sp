@@ -7,9 +7,11 @@
 * and each figure is read where the first stack carries the stack current of
 * full scale with its pedestal (the second stack's current against it, the
 * gate voltage), where it carries the pedestal alone (code 0), and at
-* VGS = 0 (leakage). Every stack has W 70 um and 63 um2 of gate but the wide
+* VGS = 0 (leakage). The gate capacitance of every stack is read by AC at
+* one gate voltage. Every stack has W 70 um and 63 um2 of gate but the wide
 * one, which has W 98 um and 88 um2. A split segment is one instance of 7 um
-* per finger, so that each finger draws its own width and length.
+* per finger, so that each finger draws its own width and length, and a
+* paired segment is five instances of two fingers.
 *
 * A servo on the gate instead of the sweep lost the operating point now and
 * then: on 2 of 80 samples at slow, and at every corner once a length shift
