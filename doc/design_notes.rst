@@ -377,12 +377,12 @@ of gm/I from code 1 to full scale.
    the bit lines to near VDD, which takes the array's switches and
    cascodes out of saturation, and the OTA, at its rail, raises the mirror
    gate past its final value while the mirror draws that charge back out.
-   At code 127 the output peaks at 3.34 times its final current at slow,
-   2.70 at tt and 1.69 at fast (startup bench, CI run of 1340237). Before
-   the loop takes over, each pin sources its branch's pedestal, about
-   0.1 uA, and at code 1 the peak then reaches 21 times the final 38 nA at
-   slow, once, before the output settles 4.01 us after the ramp. The
-   receiver is powering up over the same ramp.
+   At code 127 the output peaks at 3.19 times its final current at slow,
+   2.76 at tt and 1.71 at fast (startup bench, runs at commit f72f5cf).
+   Before the loop takes over, each pin sources its branch's pedestal,
+   about 0.1 uA, and at code 1 the peak then reaches 20 times the final
+   38 nA at slow, once, before the output settles 4.70 us after the ramp.
+   The receiver is powering up over the same ramp.
 
    While the supply is still at 0 V, a receiver that already holds its pin
    at 0.6 V drives the branch node through the PMOS of the mux's normal
@@ -570,7 +570,10 @@ slow_bcs, where the first cut's phase margin (43.0 deg) and code step
 (5.63 us) missed, the larger mirror gives 54.4 deg and 3.15 us. Code 1's
 start-up at slow_bcs took 5.28 us in the earlier run at commit 2a57eca, with
 the SUM clamp at an eighth of its replica, and 4.13 us here, with the clamp
-at a quarter (design failures, 3.15).
+at a quarter (design failures, 3.15). With the stacks of five instances a
+segment (section 3.5.1), slow_bcs gives a start-up of 4.64 us, 53.1 deg
+and a code step of 3.44 us (startup, stability and codestep at commit
+f72f5cf). The other crossing rows were not run again.
 
 The row stack_margin is budgeted at the slow corner only, where the output
 sits at 0.3 V with the least room, and at slow_bcs it reads 32.0 mV. At
