@@ -334,7 +334,9 @@ of gm/I from code 1 to full scale.
    a thousand. That is 4.30 times the pair sigma: 9.4%, 11.7% and 7.6%.
    The limit is therefore 12%, set by slow. On the sign-off draw the worst
    is 5.36%, 6.71% and 4.33%, and the pairs of the three branches give a
-   sigma of 2.31%, 2.86% and 1.88%.
+   sigma of 2.31%, 2.86% and 1.88%. On a draw that CI does not use (seed
+   3, slow, 20 of 20 runs finished) the worst is 6.37% and the sigma 2.59%,
+   with INL at most 0.357 LSB and DNL at most 0.389 LSB.
 
 3.5.2 Offset at code 0
    At code 0 the input stack sinks the pedestal and whatever else flows
