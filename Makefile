@@ -158,7 +158,8 @@ build/crossings/%/spec/table.md: $(CROSSING_INPUTS)
 
 RECORD_CONFIG    := records/records.toml
 RECORD_JOBS      ?= 3
-RECORDS          := ref_drift testmode_open top_10mhz noise compliance transfer powerup wakeup pins_off clamp_leakage
+RECORDS          := ref_drift testmode_open top_10mhz noise compliance transfer powerup wakeup \
+                    pins_off clamp_leakage stack_pair offset_path
 RECORD_CORNERS   := tt,slow,fast
 PINS_OFF_CORNERS := tt,fast
 
@@ -175,7 +176,8 @@ define record
 	@test -s build/records/$(1)/spec/table.md
 endef
 
-.PHONY: records records-summary $(RECORDS:%=records-%) records-ref-drift records-testmode-open records-top-10mhz records-pins-off
+.PHONY: records records-summary $(RECORDS:%=records-%) records-ref-drift records-testmode-open records-top-10mhz \
+        records-pins-off records-clamp-leakage records-stack-pair records-offset-path
 
 records: records-model $(RECORDS:%=records-%) records-summary
 
@@ -183,6 +185,9 @@ records-ref-drift: records-ref_drift
 records-testmode-open: records-testmode_open
 records-top-10mhz: records-top_10mhz
 records-pins-off: records-pins_off
+records-clamp-leakage: records-clamp_leakage
+records-stack-pair: records-stack_pair
+records-offset-path: records-offset_path
 
 records-ref_drift: all
 	$(call record,ref_drift,$(RECORD_CONFIG),ref_drift --corner $(RECORD_CORNERS))
@@ -198,6 +203,14 @@ records-noise: all
 
 records-compliance: all
 	$(call record,compliance,$(RECORD_CONFIG),compliance --corner $(RECORD_CORNERS))
+
+# Two mirror source stacks of each kind on ideal sources, 80 samples a corner
+records-stack_pair: all
+	$(call record,stack_pair,$(RECORD_CONFIG),stack_pair --corner $(RECORD_CORNERS) --samples 80)
+
+# Currents into SUM and branch A at code 0, no mismatch
+records-offset_path: all
+	$(call record,offset_path,$(RECORD_CONFIG),offset_path --corner $(RECORD_CORNERS) --samples 0)
 
 # Curves of the datasheet from the CI configuration's own benches at tt: the
 # linearity sweep on two mismatch samples, and the power-up and the wake-up
