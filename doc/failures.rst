@@ -610,19 +610,21 @@ that failed, its cause and the fix that went into the design.
 7. Power-down and wake-up
 =========================
 
-7.1 Bias lines after a gentle restart
-   With every line clamped on the side from which it settles and the
-   reference's start-up pull-downs at their first size (0.5 / 4 um), VGN
-   overshot its final level by 50 mV on each rise of EN at slow, the
-   reference's outputs carried several times their final current for about
-   0.5 us, VBP fell 40 mV below its level and the array gave twice its
-   current (code 127, peak 3.6 times the final output). Fix: pull-downs of
-   0.15 / 8 um, which start the reference in about 1 us with no overshoot,
-   and a boost that sinks 200 times the deficit of a replica master unit
-   from VBP and fades before VBP reaches its level. The lines that follow
-   IREF_CB then come up on their own small currents: IBOTA through nref
-   takes 3.7 us at slow, VBNC and VSUM 2 to 7 us, because the keeper draws
-   VSUM towards a SUM that has not yet risen.
+7.1 Reference overshoot against start-up time
+   On each rise of EN at slow, VGN overshot its final level by 50 mV with
+   the start-up pull-downs MSU3 and MSU4 at 0.5 / 4 um. The reference's
+   outputs carried several times their final current for about 0.5 us,
+   VBP fell 40 mV below its level and the array gave twice its current.
+   Pull-downs of 0.15 / 8 um start the reference in about 1 us with no
+   overshoot, but the lines that follow IREF_CB then come up on their own
+   small currents (IBOTA through nref in 3.7 us at slow, VBNC and VSUM in 2
+   to 7 us, because the keeper draws VSUM towards a SUM that has not yet
+   risen). With the matched stacks of 3.5.1, whose gate is 0.22 pF larger,
+   the power-up at slow then settled 5.19 us after the ramp, over the
+   startup row's 5 us. Fix: the first pull-downs are kept, with the boost
+   that sinks 200 times the deficit of a replica master unit from VBP and
+   fades before VBP reaches its level. The power-up at slow settles in
+   4.13 us (startup testbench, merged circuit, schematic).
 
 7.2 Wake-up overshoot, first attempt: upper clamp on SUM and a gate floor
    The pedestal and the array reach SUM before the mirror gate, SUM winds
@@ -666,8 +668,8 @@ that failed, its cause and the fix that went into the design.
    code 1 settled in 2.7 us at fast but peaked 1.9 times, and took 6 to 15
    us at tt and slow with peaks up to 2.8 times. None of the three attempts
    meets wake_up and wake_peak at every corner for both codes, so the
-   circuit keeps the clamps, the gentle start-up and the VBP boost of 7.1
-   and the rows are listed as missed, with the figures of the CI run.
+   circuit keeps the clamps and the VBP boost of 7.1, and the rows are
+   listed as missed, with the figures of the CI run.
 
 7.5 Latch regeneration and the time step
    Runs with the ready latch of 7.3 stopped with "timestep too small" at

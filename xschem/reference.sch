@@ -116,18 +116,18 @@ C {lab_pin.sym} 1980 -1030 0 0 {name=l62 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 2020 -1000 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 -1030 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {one MN1 unit, outpulls MSU1} 2090 -1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -1180 0 0 {name=MSU3 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -1180 0 0 {name=MSU3 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -1210 0 1 {name=l65 sig_type=std_logic lab=VPG}
 C {lab_pin.sym} 2480 -1180 0 0 {name=l66 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 2520 -1150 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2520 -1180 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {weak pull: VGN settles without overshoot} 2590 -1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -1030 0 0 {name=MSU4 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {small gate, low leakage hot} 2590 -1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -1030 0 0 {name=MSU4 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -1060 0 1 {name=l69 sig_type=std_logic lab=VPC}
 C {lab_pin.sym} 2480 -1030 0 0 {name=l70 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 2520 -1000 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2520 -1030 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {weak pull, small gate} 2590 -1040 0 0 0.2 0.2 {}
+T {small gate, low leakage hot} 2590 -1040 0 0 0.2 0.2 {}
 T {source resistor and trim} 0 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 -380 0 0 {name=RB0 w=0.725u l=0.96u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -410 0 1 {name=l73 sig_type=std_logic lab=S8}
