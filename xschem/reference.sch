@@ -362,51 +362,3 @@ C {lab_pin.sym} 4880 -1180 0 0 {name=l196 lab=EN}
 C {lab_pin.sym} 4920 -1150 0 1 {name=l197 lab=IREF_DAC}
 C {lab_pin.sym} 4920 -1180 0 1 {name=l198 lab=VDD}
 T {VBP at VDD: every unit off} 4940 -1190 0 0 0.2 0.2 {}
-T {VBP boost: sinks the replica deficit x 200
-------------------------------------------} 3100 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -680 0 0 {name=MBR l=8.6u w=0.72u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3120 -710 0 1 {name=l199 lab=VDD}
-C {lab_pin.sym} 3080 -680 0 0 {name=l200 lab=IREF_DAC}
-C {lab_pin.sym} 3120 -650 0 1 {name=l201 lab=BX}
-C {lab_pin.sym} 3120 -680 0 1 {name=l202 lab=VDD}
-T {one master unit} 3140 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -530 0 0 {name=MBS l=4u w=1.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3120 -560 0 1 {name=l203 lab=BX}
-C {lab_pin.sym} 3080 -530 0 0 {name=l204 lab=VGN}
-C {lab_pin.sym} 3120 -500 0 1 {name=l205 lab=VSS}
-C {lab_pin.sym} 3120 -530 0 1 {name=l206 lab=VSS}
-T {0.8 of a unit: releases short of VBP} 3140 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3550 -680 0 0 {name=MBP1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3570 -710 0 1 {name=l207 lab=VDD}
-C {lab_pin.sym} 3530 -680 0 0 {name=l208 lab=BX}
-C {lab_pin.sym} 3570 -650 0 1 {name=l209 lab=BX}
-C {lab_pin.sym} 3570 -680 0 1 {name=l210 lab=VDD}
-T {takes the deficit} 3590 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3550 -530 0 0 {name=MBP2 l=0.5u w=1u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3570 -560 0 1 {name=l211 lab=VDD}
-C {lab_pin.sym} 3530 -530 0 0 {name=l212 lab=BX}
-C {lab_pin.sym} 3570 -500 0 1 {name=l213 lab=BY}
-C {lab_pin.sym} 3570 -530 0 1 {name=l214 lab=VDD}
-T {x 10} 3590 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -680 0 0 {name=MBN1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 -710 0 1 {name=l215 lab=BY}
-C {lab_pin.sym} 3980 -680 0 0 {name=l216 lab=BY}
-C {lab_pin.sym} 4020 -650 0 1 {name=l217 lab=VSS}
-C {lab_pin.sym} 4020 -680 0 1 {name=l218 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -530 0 0 {name=MBN2 l=0.5u w=1u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 -560 0 1 {name=l219 lab=IREF_DAC}
-C {lab_pin.sym} 3980 -530 0 0 {name=l220 lab=BY}
-C {lab_pin.sym} 4020 -500 0 1 {name=l221 lab=VSS}
-C {lab_pin.sym} 4020 -530 0 1 {name=l222 lab=VSS}
-T {x 20: about 8 uA at first} 4040 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4450 -680 0 0 {name=MCBX l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4470 -710 0 1 {name=l223 lab=VDD}
-C {lab_pin.sym} 4430 -680 0 0 {name=l224 lab=EN}
-C {lab_pin.sym} 4470 -650 0 1 {name=l225 lab=BX}
-C {lab_pin.sym} 4470 -680 0 1 {name=l226 lab=VDD}
-T {boost off asleep} 4490 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4450 -530 0 0 {name=MCBY l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4470 -560 0 1 {name=l227 lab=BY}
-C {lab_pin.sym} 4430 -530 0 0 {name=l228 lab=ENB}
-C {lab_pin.sym} 4470 -500 0 1 {name=l229 lab=VSS}
-C {lab_pin.sym} 4470 -530 0 1 {name=l230 lab=VSS}
