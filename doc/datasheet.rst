@@ -579,12 +579,8 @@ that it controls has its own inverter.
 
 When EN rises, the reference restarts through its start-up circuit at every
 edge. MSU1 and MSUE pull SU up while the core is off, and MSU3 and MSU4 then
-pull VPG and VPC down until the core runs and MSU2 pulls SU back. VBP, with
-about 10 pF of gate and wiring, would take several microseconds on the
-master's 2 uA feed alone, so a replica of one master unit, biased from VBP,
-is compared with a share of the reference's current, and the deficit,
-amplified, pulls VBP down until the master carries its current. The boost
-is released by VBP's own level, never by a delay.
+pull VPG and VPC down until the core runs and MSU2 pulls SU back. Every
+line then settles from its clamp as at power-up.
 
 The power-down and wake-up are held to the project's own rows in the
 following table, at codes 1 and 127 on IOUTA, IOUTB and IOUTC.

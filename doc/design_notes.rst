@@ -416,73 +416,68 @@ of gm/I from code 1 to full scale.
    leakage record, ``make records-clamp-leakage``, at tt and at ff, 1.32 V
    and 85 C, schematic).
 
-   ====== ===== ========= ========== ============ ========= ===========
-   Block  Clamp Line      Asleep, tt Asleep, fast Awake, tt Awake, fast
-   ====== ===== ========= ========== ============ ========= ===========
-   ref    MCDAC VBP       9.54 nA    311 nA       0.004 nA  0.31 nA
-   ref    MCPG  VPG       3.79 nA    70.4 nA      0.002 nA  0.19 nA
-   ref    MCPC  VPC       0.47 nA    12.8 nA      0.002 nA  0.19 nA
-   ref    MCBX  boost, BX 0.29 nA    7.55 nA      0.002 nA  0.17 nA
-   ref    MCBY  boost, BY 0.15 nA    4.21 nA      0.03 nA   2.42 nA
-   ref    MCNC  VNC       0.14 nA    1.38 nA      0.07 nA   4.43 nA
-   ref    MCSU  SU        0.08 nA    1.01 nA      0.007 nA  0.53 nA
-   ref    MCGN  VGN       0.08 nA    0.69 nA      0.05 nA   2.95 nA
-   bias   MCPC  VBPC      2.39 nA    14.8 nA      0.08 nA   4.99 nA
-   bias   MCCB  IREF_CB   0.42 nA    8.11 nA      0.002 nA  0.19 nA
-   bias   MCOT  IBOTA     0.28 nA    6.41 nA      0.002 nA  0.19 nA
-   bias   MCNC  VBNC      0.09 nA    0.88 nA      0.07 nA   4.00 nA
-   bias   MCSM  VSUM      0.08 nA    0.79 nA      0.07 nA   3.95 nA
-   bias   MCRF  nref      0.08 nA    0.74 nA      0.05 nA   3.38 nA
-   mirror MCSM  SUM       1.94 nA    20.9 nA      0.07 nA   4.06 nA
-   mirror MCNG  gate      0.08 nA    1.51 nA      0.06 nA   3.79 nA
-   mirror MCD1  d1        0.07 nA    1.29 nA      0.06 nA   3.52 nA
-   mirror MCWU  wu        0.08 nA    0.72 nA      0.02 nA   0.78 nA
-   mirror MCWD  wd        0.02 nA    0.62 nA      0.001 nA  0.09 nA
-   ====== ===== ========= ========== ============ ========= ===========
+   ====== ===== ======= ========== ============ ========= ===========
+   Block  Clamp Line    Asleep, tt Asleep, fast Awake, tt Awake, fast
+   ====== ===== ======= ========== ============ ========= ===========
+   ref    MCDAC VBP     4.69 nA    49.3 nA      0.004 nA  0.31 nA
+   ref    MCPG  VPG     3.79 nA    70.4 nA      0.002 nA  0.19 nA
+   ref    MCPC  VPC     0.47 nA    12.8 nA      0.002 nA  0.19 nA
+   ref    MCNC  VNC     0.14 nA    1.38 nA      0.07 nA   4.43 nA
+   ref    MCSU  SU      0.08 nA    1.01 nA      0.007 nA  0.53 nA
+   ref    MCGN  VGN     0.07 nA    0.68 nA      0.05 nA   2.95 nA
+   bias   MCPC  VBPC    2.39 nA    14.9 nA      0.08 nA   4.99 nA
+   bias   MCCB  IREF_CB 0.42 nA    8.11 nA      0.002 nA  0.19 nA
+   bias   MCOT  IBOTA   0.28 nA    6.41 nA      0.002 nA  0.19 nA
+   bias   MCNC  VBNC    0.09 nA    0.88 nA      0.07 nA   4.00 nA
+   bias   MCSM  VSUM    0.08 nA    0.79 nA      0.07 nA   3.95 nA
+   bias   MCRF  nref    0.08 nA    0.74 nA      0.05 nA   3.38 nA
+   mirror MCSM  SUM     1.94 nA    20.8 nA      0.07 nA   4.05 nA
+   mirror MCNG  gate    0.08 nA    1.51 nA      0.06 nA   3.75 nA
+   mirror MCD1  d1      0.07 nA    1.29 nA      0.06 nA   3.52 nA
+   mirror MCWU  wu      0.08 nA    0.72 nA      0.02 nA   0.78 nA
+   mirror MCWD  wd      0.02 nA    0.62 nA      0.001 nA  0.09 nA
+   ====== ===== ======= ========== ============ ========= ===========
 
-   The supply then draws 25.5 nA at tt and 587 nA at fast. Most of it is
+   The supply then draws 20.2 nA at tt and 313 nA at fast. Most of it is
    the subthreshold leakage of the wide NMOS devices with their gates at
-   VSS under the lines that the clamps hold at VDD: the reference's 2 uA
-   output and the boost's sink under VBP (311 nA at fast), the 8x device
-   under VPG, and the branch stacks under the pins. Each pin then carries
-   0.46 nA at tt and 26.6 nA at fast into its cut stack. The row sleep_iq
-   binds at the typical corner, where the budget of 50 nA is met with a
-   margin of two, and the fast figure is printed. Awake, an NMOS clamp adds
-   up to 4 nA of leakage to its line at fast. On SUM that current bypasses
-   the input stack and lowers every branch by 4 nA (0.05 LSB), and on the
+   VSS under the lines that the clamps hold at VDD: the 8x device under
+   VPG (70 nA at fast), the reference's 2 uA output under VBP (49 nA), and
+   the branch stacks under the pins. Each pin then carries 0.46 nA at tt
+   and 26.6 nA at fast into its cut stack. The row sleep_iq binds at the
+   typical corner, where the budget of 50 nA is met with a margin of two,
+   and the fast figure is printed. Awake, an NMOS clamp adds up to 4 nA of
+   leakage to its line at fast. On SUM that current bypasses the input
+   stack and lowers every branch by 4 nA (0.05 LSB), and on the
    mirror gate it is absorbed by the OTA.
 
 3.8 Wake-up
    When EN rises the reference restarts through its start-up circuit, as
    at power-up, and every line then settles from its clamp. VBP carries
-   about 10.4 pF of gate and wiring and must fall 0.52 to 0.60 V, which the
-   master's feed alone (1.5 uA at slow) would take 3.6 to 4.7 us to do. A
-   boost therefore compares a replica of one master unit, biased from VBP,
-   with 0.8 of a unit's current from the reference, and sinks 200 times
-   the deficit from VBP (MBR to MBN2). The boost fades as the replica
-   approaches its share and is off before VBP reaches its level, so it is
-   released by VBP's own level and cannot undershoot it. The following
-   table gives the time after EN rises at which each line stays within 2%
-   of its swing, and the output within 10% of its final value, for the
-   first wake-up after a supply ramp with EN low at slow (schematic with
-   the extracted array, run outside CI with steps of 20 ns).
+   about 10.4 pF of gate and wiring and falls 0.52 to 0.60 V on the
+   master's 2 uA feed, helped by the reference's own start-up, which pulls
+   its outputs harder than their final current for about 0.5 us. The
+   following table gives the time after EN rises at which each line stays
+   within 2% of its swing, and the output within 10% of its final value,
+   for the first wake-up after a supply ramp with EN low at slow
+   (schematic with the extracted array, run outside CI with steps of
+   20 ns).
 
    ====================== ============== ==============
    Line or output         Code 1         Code 127
    ====================== ============== ==============
-   VGN, the reference     1.90 us        1.92 us
-   IREF_CB                1.88 us        1.88 us
-   nref                   2.14 us        2.12 us
-   IBOTA                  1.60 us        1.64 us
-   VBP, with its boost    2.26 us        4.92 us
-   VBNC                   4.94 us        4.92 us
-   VSUM                   5.60 us        4.85 us
-   mirror gate            5.36 us        4.88 us
-   output within 10%      8.34 us        4.91 us
-   output peak over final 19.0 at 4.7 us 3.47 at 4.8 us
+   VGN, the reference     1.91 us        1.90 us
+   IREF_CB                1.89 us        1.88 us
+   nref                   2.13 us        2.12 us
+   IBOTA                  1.61 us        1.64 us
+   VBP                    2.11 us        4.90 us
+   VBNC                   5.62 us        4.92 us
+   VSUM                   6.26 us        4.85 us
+   mirror gate            6.02 us        4.88 us
+   output within 10%      9.02 us        4.90 us
+   output peak over final 20.7 at 5.4 us 3.45 at 4.8 us
    ====================== ============== ==============
 
-   The bias is ready about 2.3 us after EN at slow. The time after that,
+   The bias is ready about 2.1 us after EN at slow. The time after that,
    and the peak, belong to the mirror. The pedestal and the array reach
    SUM before the mirror gate is up, SUM winds up towards VDD, and the
    OTA's pull-up aid raises the gate past its level before SUM comes back
@@ -491,15 +486,17 @@ of gm/I from code 1 to full scale.
    stacks' drains follow. VBPC rises from VSS over about 16 us, which
    changes no current, since the array's cascodes then work as switches
    and their sources stay saturated. So the circuit misses wake_up and
-   wake_peak at every corner but for code 127 at fast (figures in the
-   datasheet, section 7). Three ways of keeping SUM from winding up were
-   built and run, an upper clamp on SUM with a floor under the gate, the
-   mirror diode-connected until a latched ready signal, and the two
-   chosen by the code's MSBs (design failures, 7.2 to 7.4). The diode met
-   both rows at code 127 at every corner, but none met them at code 1,
-   where the mirror's own loop must close a gap of tens of millivolts on
-   2.3 pF of gate with 160 nA. The circuit keeps the clamps and the boost,
-   and the two rows are listed as missed.
+   wake_peak (figures in the datasheet, section 7). Three ways of keeping
+   SUM from winding up were built and run: an upper clamp on SUM with a
+   floor under the gate, the mirror diode-connected until a latched ready
+   signal, and the two chosen by the code's MSBs (design failures, 7.2 to
+   7.4). The diode met both rows at code 127 at every corner, but none met
+   them at code 1, where the mirror's own loop must close a gap of tens of
+   millivolts on 2.3 pF of gate with 160 nA. A boost that sank an
+   amplified deficit of a replica master unit from VBP brought VBP within
+   2% in 2.3 us at slow, but it stayed on in regulation at fast, where it
+   raised the full scale with the supply (design failures, 7.6). The
+   circuit keeps the clamps, and the two rows are listed as missed.
 
 4. Reference and trim
 =====================

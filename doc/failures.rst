@@ -621,10 +621,9 @@ that failed, its cause and the fix that went into the design.
    to 7 us, because the keeper draws VSUM towards a SUM that has not yet
    risen). With the matched stacks of 3.5.1, whose gate is 0.22 pF larger,
    the power-up at slow then settled 5.19 us after the ramp, over the
-   startup row's 5 us. Fix: the first pull-downs are kept, with the boost
-   that sinks 200 times the deficit of a replica master unit from VBP and
-   fades before VBP reaches its level. The power-up at slow settles in
-   4.13 us (startup testbench, merged circuit, schematic).
+   startup row's 5 us. Fix: the first pull-downs are kept. The power-up
+   at slow then settles in 4.23 us (startup testbench, schematic, run
+   before the CI run of the README).
 
 7.2 Wake-up overshoot, first attempt: upper clamp on SUM and a gate floor
    The pedestal and the array reach SUM before the mirror gate, SUM winds
@@ -668,8 +667,8 @@ that failed, its cause and the fix that went into the design.
    code 1 settled in 2.7 us at fast but peaked 1.9 times, and took 6 to 15
    us at tt and slow with peaks up to 2.8 times. None of the three attempts
    meets wake_up and wake_peak at every corner for both codes, so the
-   circuit keeps the clamps and the VBP boost of 7.1, and the rows are
-   listed as missed, with the figures of the CI run.
+   circuit keeps the clamps, and the rows are listed as missed, with the
+   figures of the CI run.
 
 7.5 Latch regeneration and the time step
    Runs with the ready latch of 7.3 stopped with "timestep too small" at
@@ -677,3 +676,23 @@ that failed, its cause and the fix that went into the design.
    With 13 fF of MIM capacitance on each latch node, as its wiring would
    add, some of them finished and others still stopped at the same point.
    This was not pursued further, because the latch went with the attempt.
+
+7.6 VBP boost in regulation at fast
+   A boost compared a replica of one master unit, biased from VBP, with
+   0.8 of a unit's current from the reference, and a PMOS and an NMOS
+   mirror sank 200 times the deficit from VBP. At slow it brought VBP
+   within 2% of its level in 2.3 us after EN instead of 3.6 to 4.7 us. In
+   the first CI run with EN, the supply row at fast read 4.42% against 2%,
+   the trim search chose code 0, and the linearity and model benches at
+   slow stopped because their restarted decks read full scale 0.3 LSB away
+   from the end of the power-up. At fast the replica's sink, whose drain
+   sits near VDD without a cascode, carried nearly a whole unit, so the
+   replica's drain stayed 74 mV under VDD, and the two mirrors turned the
+   resulting leakage and deficit into some 3.5 uA sunk from VBP, rising
+   with the supply. At slow the mirrors' small currents let VBP creep for
+   tens of microseconds. A sink of half a unit gave 2.9%, a dead zone of
+   28 nA on the NMOS mirror's diode 2.6%, and mirror devices of L 2 um
+   3.5%. Fix: the boost was removed. The supply row at fast reads 0.36%
+   and the restart check at slow passes (schematic runs at the corner),
+   and the supply draws 313 nA asleep at fast instead of 587 nA.
+

@@ -21,7 +21,7 @@ let read_at = 29.9e-6
 * EN low
 alterparam en_level = 0
 reset
-save vsupply#branch @n.xdut.xcore.xreference.xmcsu.nsg13_lv_nmos[ids] @n.xdut.xcore.xreference.xmcgn.nsg13_lv_nmos[ids] @n.xdut.xcore.xreference.xmcnc.nsg13_lv_nmos[ids] @n.xdut.xcore.xreference.xmcpg.nsg13_lv_pmos[ids] @n.xdut.xcore.xreference.xmcpc.nsg13_lv_pmos[ids] @n.xdut.xcore.xreference.xmcdac.nsg13_lv_pmos[ids] @n.xdut.xcore.xreference.xmcbx.nsg13_lv_pmos[ids] @n.xdut.xcore.xreference.xmcby.nsg13_lv_nmos[ids] @n.xdut.xcore.xreference.xmsue.nsg13_lv_pmos[ids] @n.xdut.xcore.xcascode_bias.xmcpc.nsg13_lv_nmos[ids] @n.xdut.xcore.xcascode_bias.xmccb.nsg13_lv_pmos[ids] @n.xdut.xcore.xcascode_bias.xmcot.nsg13_lv_pmos[ids] @n.xdut.xcore.xcascode_bias.xmcnc.nsg13_lv_nmos[ids] @n.xdut.xcore.xcascode_bias.xmcsm.nsg13_lv_nmos[ids] @n.xdut.xcore.xcascode_bias.xmcrf.nsg13_lv_nmos[ids] @n.xdut.xcore.xcascode_bias.xmse.nsg13_lv_pmos[ids] @n.xdut.xcore.xoutput_mirror.xmcng.nsg13_lv_nmos[ids] @n.xdut.xcore.xoutput_mirror.xmcsm.nsg13_lv_nmos[ids] @n.xdut.xcore.xoutput_mirror.xmcd1.nsg13_lv_nmos[ids] @n.xdut.xcore.xoutput_mirror.xmcwu.nsg13_lv_nmos[ids] @n.xdut.xcore.xoutput_mirror.xmcwd.nsg13_lv_pmos[ids]
+save vsupply#branch @n.xdut.xcore.xreference.xmcsu.nsg13_lv_nmos[ids] @n.xdut.xcore.xreference.xmcgn.nsg13_lv_nmos[ids] @n.xdut.xcore.xreference.xmcnc.nsg13_lv_nmos[ids] @n.xdut.xcore.xreference.xmcpg.nsg13_lv_pmos[ids] @n.xdut.xcore.xreference.xmcpc.nsg13_lv_pmos[ids] @n.xdut.xcore.xreference.xmcdac.nsg13_lv_pmos[ids] @n.xdut.xcore.xreference.xmsue.nsg13_lv_pmos[ids] @n.xdut.xcore.xcascode_bias.xmcpc.nsg13_lv_nmos[ids] @n.xdut.xcore.xcascode_bias.xmccb.nsg13_lv_pmos[ids] @n.xdut.xcore.xcascode_bias.xmcot.nsg13_lv_pmos[ids] @n.xdut.xcore.xcascode_bias.xmcnc.nsg13_lv_nmos[ids] @n.xdut.xcore.xcascode_bias.xmcsm.nsg13_lv_nmos[ids] @n.xdut.xcore.xcascode_bias.xmcrf.nsg13_lv_nmos[ids] @n.xdut.xcore.xcascode_bias.xmse.nsg13_lv_pmos[ids] @n.xdut.xcore.xoutput_mirror.xmcng.nsg13_lv_nmos[ids] @n.xdut.xcore.xoutput_mirror.xmcsm.nsg13_lv_nmos[ids] @n.xdut.xcore.xoutput_mirror.xmcd1.nsg13_lv_nmos[ids] @n.xdut.xcore.xoutput_mirror.xmcwu.nsg13_lv_nmos[ids] @n.xdut.xcore.xoutput_mirror.xmcwd.nsg13_lv_pmos[ids]
 tran 1u 30u
 let supply = -i(vsupply)
 meas tran supply_current find supply at=$&read_at
@@ -45,12 +45,6 @@ echo "asleep_reference_mcpc_na = $&reference_mcpc_na"
 meas tran reference_mcdac find @n.xdut.xcore.xreference.xmcdac.nsg13_lv_pmos[ids] at=$&read_at
 let reference_mcdac_na = abs(reference_mcdac) * 1e9
 echo "asleep_reference_mcdac_na = $&reference_mcdac_na"
-meas tran reference_mcbx find @n.xdut.xcore.xreference.xmcbx.nsg13_lv_pmos[ids] at=$&read_at
-let reference_mcbx_na = abs(reference_mcbx) * 1e9
-echo "asleep_reference_mcbx_na = $&reference_mcbx_na"
-meas tran reference_mcby find @n.xdut.xcore.xreference.xmcby.nsg13_lv_nmos[ids] at=$&read_at
-let reference_mcby_na = abs(reference_mcby) * 1e9
-echo "asleep_reference_mcby_na = $&reference_mcby_na"
 meas tran reference_msue find @n.xdut.xcore.xreference.xmsue.nsg13_lv_pmos[ids] at=$&read_at
 let reference_msue_na = abs(reference_msue) * 1e9
 echo "asleep_reference_msue_na = $&reference_msue_na"
@@ -94,7 +88,7 @@ echo "asleep_output_mirror_mcwd_na = $&output_mirror_mcwd_na"
 * EN high
 alterparam en_level = 1
 reset
-save vsupply#branch @n.xdut.xcore.xreference.xmcsu.nsg13_lv_nmos[ids] @n.xdut.xcore.xreference.xmcgn.nsg13_lv_nmos[ids] @n.xdut.xcore.xreference.xmcnc.nsg13_lv_nmos[ids] @n.xdut.xcore.xreference.xmcpg.nsg13_lv_pmos[ids] @n.xdut.xcore.xreference.xmcpc.nsg13_lv_pmos[ids] @n.xdut.xcore.xreference.xmcdac.nsg13_lv_pmos[ids] @n.xdut.xcore.xreference.xmcbx.nsg13_lv_pmos[ids] @n.xdut.xcore.xreference.xmcby.nsg13_lv_nmos[ids] @n.xdut.xcore.xreference.xmsue.nsg13_lv_pmos[ids] @n.xdut.xcore.xcascode_bias.xmcpc.nsg13_lv_nmos[ids] @n.xdut.xcore.xcascode_bias.xmccb.nsg13_lv_pmos[ids] @n.xdut.xcore.xcascode_bias.xmcot.nsg13_lv_pmos[ids] @n.xdut.xcore.xcascode_bias.xmcnc.nsg13_lv_nmos[ids] @n.xdut.xcore.xcascode_bias.xmcsm.nsg13_lv_nmos[ids] @n.xdut.xcore.xcascode_bias.xmcrf.nsg13_lv_nmos[ids] @n.xdut.xcore.xcascode_bias.xmse.nsg13_lv_pmos[ids] @n.xdut.xcore.xoutput_mirror.xmcng.nsg13_lv_nmos[ids] @n.xdut.xcore.xoutput_mirror.xmcsm.nsg13_lv_nmos[ids] @n.xdut.xcore.xoutput_mirror.xmcd1.nsg13_lv_nmos[ids] @n.xdut.xcore.xoutput_mirror.xmcwu.nsg13_lv_nmos[ids] @n.xdut.xcore.xoutput_mirror.xmcwd.nsg13_lv_pmos[ids]
+save vsupply#branch @n.xdut.xcore.xreference.xmcsu.nsg13_lv_nmos[ids] @n.xdut.xcore.xreference.xmcgn.nsg13_lv_nmos[ids] @n.xdut.xcore.xreference.xmcnc.nsg13_lv_nmos[ids] @n.xdut.xcore.xreference.xmcpg.nsg13_lv_pmos[ids] @n.xdut.xcore.xreference.xmcpc.nsg13_lv_pmos[ids] @n.xdut.xcore.xreference.xmcdac.nsg13_lv_pmos[ids] @n.xdut.xcore.xreference.xmsue.nsg13_lv_pmos[ids] @n.xdut.xcore.xcascode_bias.xmcpc.nsg13_lv_nmos[ids] @n.xdut.xcore.xcascode_bias.xmccb.nsg13_lv_pmos[ids] @n.xdut.xcore.xcascode_bias.xmcot.nsg13_lv_pmos[ids] @n.xdut.xcore.xcascode_bias.xmcnc.nsg13_lv_nmos[ids] @n.xdut.xcore.xcascode_bias.xmcsm.nsg13_lv_nmos[ids] @n.xdut.xcore.xcascode_bias.xmcrf.nsg13_lv_nmos[ids] @n.xdut.xcore.xcascode_bias.xmse.nsg13_lv_pmos[ids] @n.xdut.xcore.xoutput_mirror.xmcng.nsg13_lv_nmos[ids] @n.xdut.xcore.xoutput_mirror.xmcsm.nsg13_lv_nmos[ids] @n.xdut.xcore.xoutput_mirror.xmcd1.nsg13_lv_nmos[ids] @n.xdut.xcore.xoutput_mirror.xmcwu.nsg13_lv_nmos[ids] @n.xdut.xcore.xoutput_mirror.xmcwd.nsg13_lv_pmos[ids]
 tran 1u 30u
 let supply = -i(vsupply)
 meas tran supply_current find supply at=$&read_at
@@ -118,12 +112,6 @@ echo "awake_reference_mcpc_na = $&reference_mcpc_na"
 meas tran reference_mcdac find @n.xdut.xcore.xreference.xmcdac.nsg13_lv_pmos[ids] at=$&read_at
 let reference_mcdac_na = abs(reference_mcdac) * 1e9
 echo "awake_reference_mcdac_na = $&reference_mcdac_na"
-meas tran reference_mcbx find @n.xdut.xcore.xreference.xmcbx.nsg13_lv_pmos[ids] at=$&read_at
-let reference_mcbx_na = abs(reference_mcbx) * 1e9
-echo "awake_reference_mcbx_na = $&reference_mcbx_na"
-meas tran reference_mcby find @n.xdut.xcore.xreference.xmcby.nsg13_lv_nmos[ids] at=$&read_at
-let reference_mcby_na = abs(reference_mcby) * 1e9
-echo "awake_reference_mcby_na = $&reference_mcby_na"
 meas tran reference_msue find @n.xdut.xcore.xreference.xmsue.nsg13_lv_pmos[ids] at=$&read_at
 let reference_msue_na = abs(reference_msue) * 1e9
 echo "awake_reference_msue_na = $&reference_msue_na"

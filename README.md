@@ -16,10 +16,9 @@ Every mirror stack carries a pedestal of 3.2 LSB, returned at each branch, so
 that the mirror's loop stays fast on its larger gate at every code. The
 enable pin EN powers the IP down between the radio's packets: with EN low
 every bias line is clamped and every branch is cut, and when EN rises the
-reference restarts through its start-up circuit while a replica of a master
-unit boosts VBP to its level. In test mode a transmission-gate mux routes
-one branch to a pad, and a SystemVerilog test sequencer steps the codes and
-branch selects from the tester clock.
+reference restarts through its start-up circuit. In test mode a
+transmission-gate mux routes one branch to a pad, and a SystemVerilog test
+sequencer steps the codes and branch selects from the tester clock.
 
 ```
             TRIM[3:0]      EN --> [reference], [cascode_bias], [output_mirror]
@@ -42,6 +41,22 @@ VDD --+--[reference]--IREF_CB--[cascode_bias]--VBPC, VBNC, VSUM, IBOTA
  TCLK, TRST_N, TEST, WALK, CODE_IN[6:0] --> [test_sequencer] (SystemVerilog)
                                              --> CODE[6:0], SEL[1:0], DONE
 ```
+
+The IP's pins are given in the following table, and the datasheet (section
+2) gives their levels.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| EN | input | high for operation, low for power-down |
+| TRIM[3:0] | input | reference trim code, 1000 untrimmed |
+| CODE_IN[6:0] | input | output code with TEST low |
+| TEST, WALK, TCLK, TRST_N | input | test mode, walk, tester clock and sequencer reset |
+| DONE | output | set after the last state of a test-mode sweep |
+| IOUTA, IOUTB | sink | receiver branches, code x 50 nA, 0.3 to 0.9 V |
+| IOUTC | sink | transmitter branch, code x 50 nA, 0.3 to 0.9 V |
+| PAD | sink | the selected branch in test mode, to the tester |
+| DUMP | sink | the unit currents of the bits that are off, tied to VSS |
 
 ## Results
 
