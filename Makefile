@@ -179,7 +179,9 @@ endef
 .PHONY: records records-summary $(RECORDS:%=records-%) records-ref-drift records-testmode-open records-top-10mhz \
         records-pins-off records-clamp-leakage records-stack-pair records-offset-path
 
-records: records-model $(RECORDS:%=records-%) records-summary
+# The summary is made after every record, also under make -j.
+records: records-model $(RECORDS:%=records-%)
+	@$(MAKE) --no-print-directory records-summary
 
 records-ref-drift: records-ref_drift
 records-testmode-open: records-testmode_open

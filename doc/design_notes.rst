@@ -342,8 +342,9 @@ of gm/I from code 1 to full scale.
    At code 0 the input stack sinks the pedestal and whatever else flows
    into SUM, and every branch copies it and returns only its own pedestal.
    The offset path record reads each current at code 0 with no mismatch,
-   given in the following table (``make records-offset-path``, run at
-   commit 6c37f5e, schematic blocks and the extracted array).
+   given in the following table (``make records-offset-path``, run on
+   commit e06ea38 on 2026-12-22, schematic blocks and the extracted
+   array).
 
    ====== ====== ====== ======== ====== ====== ====== ======== ====== ====== =========
    Corner Offset Input  Pedestal Clamp  Keeper Stack  Pedestal VSUM   Gate   Pull-down
@@ -351,23 +352,23 @@ of gm/I from code 1 to full scale.
                                                                SUM
           nA     nA     nA       nA     nA     nA     nA       mV     mV     mV
    ====== ====== ====== ======== ====== ====== ====== ======== ====== ====== =========
-   tt     6.2    142.1  136.9    4.4    0.9    142.6  136.4    5.0    197    38
+   tt     6.1    141.9  136.7    4.4    0.8    142.4  136.3    5.0    197    38
    slow   2.6    102.0  99.8     1.9    0.3    102.2  99.6     2.5    307    170
-   fast   28.0   231.9  207.4    18.0   6.5    235.3  206.7    20.1   86     -92
+   fast   24.2   219.0  198.2    17.9   2.9    222.3  197.5    20.7   83     -93
    ====== ====== ====== ======== ====== ====== ====== ======== ====== ====== =========
 
-   At fast the mirror gate sits at 86 mV at code 0, and the top segment of
-   the OTA's output pull-down (XM34) is 92 mV short of its saturation
+   At fast the mirror gate sits at 83 mV at code 0, and the top segment of
+   the OTA's output pull-down (XM34) is 93 mV short of its saturation
    voltage. Its current falls below that of the OTA's diode, and the OTA
    balances with SUM 20 mV below VSUM. The SUM clamp, which engages fully
-   at 40 mV below VSUM, then carries 18.0 nA into SUM and the keeper
-   another 6.5 nA, so the input stack sinks 24.5 nA beyond its pedestal,
+   at 40 mV below VSUM, then carries 17.9 nA into SUM and the keeper
+   another 2.9 nA, so the input stack sinks 20.8 nA beyond its pedestal,
    which every branch copies. Branch A's stack, whose cascode drain sits at
    0.6 V against SUM's 0.27 V, carries 3.4 nA (1.5%) more than the input
    stack, and the two pedestals differ by 0.7 nA. Together these give the
-   28.0 nA at IOUTA. The stacks' own leakage at VGS = 0 (29 nA) is not on
+   24.2 nA at IOUTA. The stacks' own leakage at VGS = 0 (29 nA) is not on
    the path, since the gate never reaches VSS. At tt and slow the
-   pull-down stays saturated and the same terms give 6.2 and 2.6 nA. Over
+   pull-down stays saturated and the same terms give 6.1 and 2.6 nA. Over
    the sign-off draw the offset at fast has a mean of 26.1 nA and a worst
    of 55.7 nA, against a mean of 34 nA with today's stacks. A gate drive
    whose pull-down stays saturated down to the gate's code-0 level at fast

@@ -11,7 +11,7 @@
 .include ../bench/harness.spice
 .include ../bench/static_pins.spice
 xdut VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
-+ TEST SEL0 SEL1 IOUTA IOUTB IOUTC PAD DUMP argbiasdac
++ TEST SEL0 SEL1 IOUTA IOUTB IOUTC PAD DUMP EN argbiasdac
 .include ../bench/trim_search.spice
 
 .control
