@@ -206,9 +206,8 @@ the following table gives.
      - 8.36 uA at tt, 16.9 uA at fast
 
 The currents come from the record of the pins with the supply off
-(``make records-pins-off``, pins_off testbench, signoff sim at commit
-740f223 on the circuit of 01bd5cb, extracted array and the other blocks
-from their schematics). VDD is held at 0 V, the four pins are held
+(``make records-pins-off``, pins_off testbench, records e06ea38,
+extracted array and the other blocks from their schematics). VDD is held at 0 V, the four pins are held
 together at each level through 1 mohm, and each current is read at the
 operating point, so the gates that float with the supply off sit at their
 steady state. The following table gives the current into the worst output
@@ -233,9 +232,9 @@ current to four digits, and VDD takes the sum of all four pins.
 
 The following table gives every row of the specification and the project's
 own rows with the worst figure over the corners that the row names. Every
-figure comes from the CI run on a clean clone of commit 439df32 on
-2026-12-21 (``.ci/run``, 1384 s on 8 cores, SIGNOFF OPEN for argbiasdac and
-SIGNOFF PASS for dac_array), named CI 439df32 in the table. In the
+figure comes from the CI run on a clean clone of commit 2425237 on
+2026-12-22 (``.ci/run``, 1236 s on 8 cores, SIGNOFF OPEN for argbiasdac and
+SIGNOFF PASS for dac_array), named CI 2425237 in the table. In the
 whole-circuit testbenches the unit array is the netlist extracted from its
 layout (capacitance only) and the other blocks are simulated from their
 schematics with estimated wire loads. The model row compares the Verilog-A
@@ -255,169 +254,209 @@ analog corner, and the flow times its own slow and fast libraries.
      - Run
    * - Reference current, default trim code, 27 C
      - 0.7 to 1.3 uA
-     - 1.259 uA
+     - 1.258 uA
      - fast
      - schematic
-     - CI 439df32
+     - CI 2425237
    * - Reference current, best trim code, 27 C
      - 0.95 to 1.05 uA
      - 0.979 uA
      - slow
      - schematic
-     - CI 439df32
+     - CI 2425237
    * - Reference start-up on a 1 ms supply ramp (von)
      - at most 1.08 V
      - 0.718 V
      - fast
      - schematic
-     - CI 439df32
-   * - DNL, 20 mismatch samples, both branches
+     - CI 2425237
+   * - DNL, 20 mismatch samples, three branches
      - at most 0.7 LSB
-     - 0.533 LSB
-     - slow, sample 10
+     - 0.505 LSB
+     - slow, sample 6
      - extracted array
-     - CI 439df32
-   * - INL, 20 mismatch samples, both branches
+     - CI 2425237
+   * - INL, 20 mismatch samples, three branches
      - at most 1 LSB
-     - 1.005 LSB, missed
-     - slow, sample 1, branch B
+     - 0.598 LSB
+     - slow, sample 6
      - extracted array
-     - CI 439df32
+     - CI 2425237
    * - DNL, stretch
      - at most 0.5 LSB
-     - 0.533 LSB, missed (stretch)
-     - slow, sample 10
+     - 0.505 LSB, missed (stretch)
+     - slow, sample 6
      - extracted array
-     - CI 439df32
+     - CI 2425237
    * - Full-scale change, output 0.3 to 0.9 V
      - at most 2 %
-     - 0.64 %
+     - 0.91 %
      - slow
      - extracted array
-     - CI 439df32
+     - CI 2425237
    * - Full-scale change, supply 1.08 to 1.32 V
      - at most 2 %
-     - 0.72 %
+     - 0.70 %
      - slow
      - extracted array
-     - CI 439df32
+     - CI 2425237
    * - Settling after a 10 us supply ramp, codes 1 and 127
      - at most 5 us
-     - 3.71 us
+     - 4.23 us
      - slow
      - extracted array
-     - CI 439df32
+     - CI 2425237
    * - Supply current at code zero
      - at most 6 uA
-     - 4.90 uA
+     - 5.46 uA
      - tt
      - extracted array
-     - CI 439df32
+     - CI 2425237
    * - Pad against branch, full scale, -20 to 85 C
      - at most 2 %
-     - 0.0002 %
-     - fast, 85 C
+     - 0.044 %
+     - slow, 85 C
      - extracted array
-     - CI 439df32
+     - CI 2425237
    * - Phase margin of the mirror loop, codes 1 and 127
      - at least 45 deg
-     - 51.4 deg
+     - 62.5 deg
      - tt
      - extracted array
-     - CI 439df32
+     - CI 2425237
    * - Model against the whole circuit, full scale
      - at most 2 %
-     - 0.036 %
-     - slow
+     - 0.013 %
+     - fast
      - model, extracted array
-     - CI 439df32
+     - CI 2425237
    * - Whole circuit, full scale at the pad
      - 6.03 to 6.67 uA
-     - 6.296 uA
+     - 6.303 uA
      - tt
      - extracted array
-     - CI 439df32
+     - CI 2425237
    * - Whole circuit, codes more than 1 LSB off
      - 0
      - 0
-     - every corner
+     - tt
      - extracted array
-     - CI 439df32
+     - CI 2425237
    * - Sequencer bench around the model, failed checks
      - 0
-     - 0 of 2537
+     - 0 of 4648
      - once
      - RTL and model
-     - CI 439df32
+     - CI 2425237
    * - Sequencer reset test, unknown output bits
      - 0
-     - 0 of 54
+     - 0 of 60
      - once
      - RTL
-     - CI 439df32
+     - CI 2425237
    * - Sequencer flow, route violations
      - 0
      - 0
      - once
      - stock flow
-     - CI 439df32
+     - CI 2425237
    * - Sequencer flow, setup slack, 5 % derate
      - at least 0 ns
-     - 58.90 ns
+     - 58.86 ns
      - slow library
      - stock flow
-     - CI 439df32
+     - CI 2425237
    * - Sequencer flow, hold slack, 5 % derate
      - at least 0 ns
-     - 0.126 ns
+     - 0.127 ns
      - fast library
      - stock flow
-     - CI 439df32
+     - CI 2425237
    * - Array alone: DNL of the seven bit currents
      - at most 0.7 LSB
-     - 0.583 LSB
-     - slow, sample 10
+     - 0.468 LSB
+     - slow, sample 6
      - extracted array
-     - CI 439df32
+     - CI 2425237
    * - Steps from code 0 to 3 (own row)
      - at most 0.3 LSB
-     - 0.172 LSB
-     - fast
+     - 0.099 LSB
+     - fast, sample 7
      - extracted array
-     - CI 439df32
+     - CI 2425237
    * - Code-step settling to 0.1 LSB (own row)
      - at most 5 us
-     - 4.953 us
+     - 4.963 us
      - slow
      - extracted array
-     - CI 439df32
+     - CI 2425237
+   * - Branch match of A, B and C (own row)
+     - at most 12 %
+     - 7.59 %
+     - slow, sample 17
+     - extracted array
+     - CI 2425237
    * - Worst state of the walk (own row)
      - at most 0.5 LSB
-     - 0.343 LSB
+     - 0.321 LSB
      - fast
      - extracted array
-     - CI 439df32
+     - CI 2425237
+   * - Stack margin, IOUTA at 0.3 V (own row)
+     - at least 30 mV
+     - 32.3 mV
+     - slow
+     - extracted array
+     - CI 2425237
    * - Swing at fast and 1.08 V (own row)
      - at most 2 %
-     - 1.13 %
+     - 1.39 %
      - fast
      - extracted array
-     - CI 439df32
+     - CI 2425237
    * - Branch gain against 1:1 (own row)
      - at most 2 %
-     - 0.62 %
+     - 0.73 %
      - fast
      - output mirror block run
-     - CI 439df32
+     - CI 2425237
+   * - Supply current with EN low (own row)
+     - at most 50 nA
+     - 20.6 nA
+     - tt
+     - extracted array
+     - CI 2425237
+   * - Output current with EN low (own row)
+     - at most 1 nA
+     - 0.456 nA
+     - tt
+     - extracted array
+     - CI 2425237
+   * - Wake-up to 10 % (own row)
+     - at most 5 us
+     - 7.49 us, missed
+     - slow, code 1
+     - extracted array
+     - CI 2425237
+   * - Peak over final on wake-up (own row)
+     - at most 1.5
+     - 23.5, missed
+     - slow, code 1
+     - extracted array
+     - CI 2425237
 
-INL misses its limit by 0.005 LSB on one branch of one of the 60 runs. The
-row stands on the project's pending list until the output mirror is
-enlarged and its loop compensated again. Every planted fault was caught in
-the same run: the start-up fault through the reference start-up row, the
-output mirror's input stack at twice its size through the branch-gain row
-(49.8 % to 49.9 % at the three corners), a sequencer that skips code 127
-through the sequencer bench (274 failed checks) and a unit of bit 5 wired
-to bit 4 through LVS.
+Every row of the specification is met, and the stretch DNL misses by
+0.005 LSB on one of the 60 runs. The wake-up rows miss and stand on the
+project's pending list with their three recorded attempts (section 7).
+Every planted fault that can be judged was caught in the same run: the
+start-up fault through the reference start-up row, the output mirror's
+input stack at twice its size through the branch-gain row (50.7 % to
+51.0 % at the three corners), the test mux
+that decodes C's test gate from B's select through the test-mode row, a
+sequencer that skips code 127 through the sequencer bench (819 failed
+checks) and a unit of
+bit 5 wired to bit 4 through LVS. The fault that holds the start-up off
+after EN rises is listed as pending, because wake_up misses without it.
 
 4.1 Output accuracy
 -------------------
@@ -425,26 +464,26 @@ to bit 4 through LVS.
 The offset is the current that a pin sinks at code 0. The gain error is
 the span from code 0 to code 127 against the nominal 6.35 uA, after the
 tester's trim on IOUTA at 27 C (section 5), so at slow and fast it carries
-the reference's drift from 27 C (section 8.1). The branch match is the
+the reference's drift from 27 C (section 9.1). The branch match is the
 largest full-scale difference between two of IOUTA, IOUTB and IOUTC, over
 the mean of the two. The following table gives each figure over the 20
 samples of the sign-off draw at every corner, the offset and the gain error
-over the three pins together (linearity bench at commit f72f5cf, output
-mirror of five instances a stack segment, schematic blocks and the
-extracted array, table made by ``tclsh meas/accuracy.tcl RUN``).
+over the three pins together (linearity bench in CI 2425237, schematic
+blocks and the extracted array, table made by ``tclsh meas/accuracy.tcl
+RUN`` on that run's folder).
 
 ====== ===================== ======= ======== ======== ========
 Corner Figure                Samples     Mean    Sigma    Worst
 ====== ===================== ======= ======== ======== ========
-tt     Offset at code 0 (nA)      20    7.424    9.201   27.047
-tt     Gain error (%)             20   -0.795    2.338   -5.929
-tt     Branch match (%)           20    2.789    1.324    5.364
-slow   Offset at code 0 (nA)      20    2.889    8.077   21.862
-slow   Gain error (%)             20  -26.870    2.340  -30.948
-slow   Branch match (%)           20    3.450    1.658    6.709
-fast   Offset at code 0 (nA)      20   26.121   14.118   55.699
-fast   Gain error (%)             20   53.966    2.788   60.899
-fast   Branch match (%)           20    2.270    1.065    4.331
+tt     Offset at code 0 (nA)      20    8.654   10.853   31.096
+tt     Gain error (%)             20   -0.400    2.340   -6.987
+tt     Branch match (%)           20    2.903    1.440    6.083
+slow   Offset at code 0 (nA)      20    3.920    9.580   25.293
+slow   Gain error (%)             20  -27.718    2.534  -34.906
+slow   Branch match (%)           20    3.642    1.793    7.591
+fast   Offset at code 0 (nA)      20   23.646   15.949   53.501
+fast   Gain error (%)             20   52.687    3.251   58.313
+fast   Branch match (%)           20    2.314    1.162    4.835
 ====== ===================== ======= ======== ======== ========
 
 The project's row branch_match holds the worst branch match of every
@@ -622,8 +661,8 @@ the testbench then prints only the wake-up time, so that a dead circuit
 fails.
 
 The following table gives the figures of the wake testbench at each corner
-(signoff sim at commit 46cb659 on the circuit of 01bd5cb, extracted array
-and the other blocks from their schematics). The worst wake-up is the
+(CI 2425237, named in section 4, extracted array and the other blocks from
+their schematics). The worst wake-up is the
 worst over both codes, the three branches and the five wake-ups, and the
 turn-off time runs from EN falling until every output stays within 1 nA of
 its level asleep.
@@ -639,38 +678,39 @@ its level asleep.
      - Peak over final
      - Turn-off
    * - tt
-     - 25.8 nA
-     - 0.457 nA
-     - 6.71 us
-     - 4.08
-     - 5.66 us
+     - 20.6 nA
+     - 0.456 nA
+     - 6.65 us
+     - 4.38
+     - 6.68 us
    * - slow
-     - 3.12 nA
+     - 3.06 nA
      - 0.006 nA
-     - 8.33 us
-     - 24.4
-     - 6.25 us
+     - 7.49 us
+     - 23.5
+     - 7.34 us
    * - fast
-     - 586 nA
+     - 314 nA
      - 26.6 nA
-     - 3.63 us
-     - 2.83
-     - 0.74 us
+     - 3.48 us
+     - 2.91
+     - 0.88 us
 
 In that run the circuit meets sleep_iq and sleep_out at tt, misses wake_up
 at tt and slow and misses wake_peak at every corner. The worst wake-up is
-at code 1. There each output first sources up to 2.7 times its final
-current, while the branch's pedestal source is up before the mirror, and
-then overshoots to 3.6 to 4.1 times its final value at tt and 21 to 24
-times at slow before the mirror's loop takes over. At fast every output
-sinks 26.6 nA with EN low, the leakage of its cut stack, and the supply
-carries 586 nA. The duty-cycle wake-ups and the cold start differ by at
-most 0.15 us, so the 90 us off already leaves the circuit as cold as a
+at code 1. There each output first sources up to 2.9 times its final
+current at tt and 3.3 times at slow, while the branch's pedestal source is
+up before the mirror, and then overshoots to 4.1 to 4.4 times its final
+value at tt and 22 to 24 times at slow before the mirror's loop takes
+over. At fast the largest peak is code 127's, 2.9 times. At fast every
+output sinks 26.6 nA with EN low, the leakage of its cut stack, and the
+supply carries 314 nA. The duty-cycle wake-ups and the cold start differ by
+at most 0.17 us, so the 90 us off already leaves the circuit as cold as a
 long sleep does.
 
 The wake-up of codes 1 and 127 at tt comes from the same testbench
 (``make records-wakeup``), each code scaled to its final value. The curve
-is drawn by ``make plots`` from the records run (section 10).
+is drawn by ``make plots`` from records e06ea38 (section 9).
 
 .. image:: wakeup.png
    :width: 640
@@ -714,30 +754,38 @@ headroom budget, and the full scale moves 0.64 % over the output range
 The records below are too long for CI. They are made by make targets from
 the configuration ``records/records.toml``, which includes the project's
 own, and for the model from the project's own model bench. Every figure in
-this section and in section 10 comes from one run of ``make records`` with
-RECORD_JOBS=2 on commit 2a975a4 on 2026-12-21, from 18:31 to 19:09 UTC,
-named records 2a975a4 below. Its folders, logs and summary lie under
-build/records. In every record the unit array is the netlist extracted from
-its layout (capacitance only) and the other blocks are simulated from their
-schematics. Only the transfer curve's run has mismatch. The CPU time of
-each record, one thread a run and two runs at once, is given in the
-following table.
+this section and in section 10 comes from one run of ``make -j4 records``
+with RECORD_JOBS=2 on commit e06ea38 on 2026-12-22, from 03:03 to 03:37
+UTC, named records e06ea38 below, except the offset path record, which
+was run again on commit 2425237 at 03:39 UTC after its deck was given the
+EN pin. Its folders, logs and summary lie under build/records. In every
+record the unit array is the netlist extracted from its layout
+(capacitance only) and the other blocks are simulated from their
+schematics; the stack pair record runs kit devices on ideal sources. Only
+the transfer curve's and the stack pair's runs have mismatch. The CPU
+time of each record, one thread a run and up to eight runs at once, is
+given in the following table.
 
 ============== ========================== ==== ========
 Record         Target                     Runs CPU time
 ============== ========================== ==== ========
 model          make records-model         9    not kept
-ref_drift      make records-ref-drift     3    517 s
-testmode_open  make records-testmode-open 9    965 s
-top_10mhz      make records-top-10mhz     3    838 s
-noise          make records-noise         1    62 s
-compliance     make records-compliance    3    310 s
-transfer       make records-transfer      2    253 s
-powerup        make records-powerup       1    80 s
+ref_drift      make records-ref-drift     3    294 s
+testmode_open  make records-testmode-open 9    594 s
+top_10mhz      make records-top-10mhz     3    472 s
+noise          make records-noise         1    31 s
+compliance     make records-compliance    3    164 s
+transfer       make records-transfer      2    144 s
+powerup        make records-powerup       1    41 s
+wakeup         make records-wakeup        1    130 s
+pins_off       make records-pins-off      2    10 s
+clamp_leakage  make records-clamp-leakage 2    43 s
+stack_pair     make records-stack-pair    240  3412 s
+offset_path    make records-offset-path   3    88 s
 ============== ========================== ==== ========
 
-The model target keeps no CPU time. Its nine runs took 64 to 85 s each of
-wall time on a machine shared with other runs, 679 s together.
+The model target keeps no CPU time. Its nine runs took 38 to 47 s each of
+wall time, from 03:03 to 03:07 UTC (from the times of each run's files).
 
 9.1 Reference drift
 -------------------
@@ -752,9 +800,9 @@ with the current at each temperature.
 ====== ==== ======= ======= ======= ======= ======= ======== ====== ======
 Corner Trim -20 C   0 C     27 C    50 C    85 C    Drift    -20 C  85 C
 ====== ==== ======= ======= ======= ======= ======= ======== ====== ======
-tt     9    0.742   0.840   0.989   1.134   1.418   6509     -25.0  +43.4
-slow   14   0.733   0.831   0.979   1.122   1.376   6248     -25.1  +40.5
-fast   1    0.739   0.837   0.989   1.153   1.528   7598     -25.2  +54.5
+tt     9    0.742   0.840   0.989   1.133   1.415   6486     -25.0  +43.1
+slow   14   0.733   0.831   0.979   1.122   1.375   6243     -25.1  +40.4
+fast   1    0.739   0.837   0.987   1.150   1.517   7502     -25.2  +53.6
 ====== ==== ======= ======= ======= ======= ======= ======== ====== ======
 
 Currents are in uA, the drift in ppm/K and the last two columns in % against
@@ -769,7 +817,7 @@ The testmode testbench was run with the two unselected branches' pins open
 instead of on their receiver loads, for each of A, B and C in turn, at each
 corner and at -20, 27 and 85 C (``make records-testmode-open``,
 testmode_open bench). The load resistors of those pins are raised to
-1 Tohm, so each open pin falls to between 0.62 and 1.07 mV, and the off test
+1 Tohm, so each open pin falls to between 0.62 and 1.04 mV, and the off test
 gates of both unselected branches see the tester's 0.6 V on PAD across
 them. The following table gives the deviation of the pad current from the
 selected branch's pin current in normal mode, the worst of the three
@@ -780,15 +828,15 @@ Corner -20 C      27 C       85 C
 ====== ========== ========== ==========
 tt     0.0059 %   0.0003 %   0.080 %
 slow   0.041 %    0.040 %    0.029 %
-fast   0.0066 %   0.051 %    0.352 %
+fast   0.0066 %   0.051 %    0.355 %
 ====== ========== ========== ==========
 
 The three branches read within 0.01 nA of each other in every run. The
-worst case is fast at 85 C, where the pad reads 34.5 nA (0.352 %) above
+worst case is fast at 85 C, where the pad reads 34.5 nA (0.355 %) above
 the branch. That lies within the specification's 2 % but above the 30 nA
 budgeted for leakage into the pad, as section 4.14 of the design failures
 records for this case. A tester that leaves the other pins open therefore
-reads up to 0.35 % high at 85 C.
+reads up to 0.36 % high at 85 C.
 
 9.3 Walk at the rated 10 MHz tester clock
 -----------------------------------------
@@ -815,31 +863,31 @@ gives the result, which is a listed miss.
      - C at 127
      - Settled full scale
    * - tt
-     - 25 of 27
-     - 122.4 LSB
-     - 0.229 uA
-     - 0.639 uA
-     - 0.661 uA
-     - 6.303 uA
-   * - slow
      - 24 of 27
-     - 124.7 LSB
-     - 0.083 uA
-     - 0.321 uA
-     - 0.378 uA
+     - 123.2 LSB
+     - 0.188 uA
+     - 0.582 uA
+     - 0.641 uA
+     - 6.302 uA
+   * - slow
+     - 23 of 27
+     - 125.1 LSB
+     - 0.070 uA
+     - 0.288 uA
+     - 0.382 uA
      - 4.665 uA
    * - fast
-     - 23 of 27
-     - 116.1 LSB
-     - 0.841 uA
-     - 1.529 uA
-     - 1.490 uA
-     - 9.778 uA
+     - 24 of 27
+     - 118.7 LSB
+     - 0.631 uA
+     - 1.380 uA
+     - 1.337 uA
+     - 9.705 uA
 
 The worst state is A at code 127 at every corner. Only codes 0 and 1 of
-branch A lie within 1 LSB everywhere, together with B at code 8 at slow and
-B and C at code 4 at fast, where the pad current passes the expected value
-on its way. DONE is set after the 29th rising edge and in no earlier state
+branch A lie within 1 LSB everywhere, together with B at code 8 at tt and
+slow, C at code 8 at slow and C at code 4 at fast, where the pad current
+passes the expected value on its way. DONE is set after the 29th rising edge and in no earlier state
 at every corner, so the sequence itself is right at 10 MHz. The output
 hardly moves within 100 ns, because the mirror loop settles in
 microseconds (code-step row of section 4). A pad reading therefore needs a
@@ -860,19 +908,19 @@ following table gives the result.
 =================================== ==================
 Figure                              Estimate
 =================================== ==================
-Integrated, 1 Hz to 1 MHz           7.52 nA rms
-Against full scale (6.304 uA)       1193 ppm
+Integrated, 1 Hz to 1 MHz           7.58 nA rms
+Against full scale (6.303 uA)       1202 ppm
 Spot noise at 1 Hz                  740 pA/sqrt(Hz)
 Spot noise at 1 kHz                 25.5 pA/sqrt(Hz)
 Spot noise at 100 kHz               10.2 pA/sqrt(Hz)
-Spot noise at 1 MHz                 4.7 pA/sqrt(Hz)
+Spot noise at 1 MHz                 4.9 pA/sqrt(Hz)
 =================================== ==================
 
-Flicker noise dominates below about 10 kHz. The reference gives 72.4 % of
-the noise power, the output mirror 14.7 %, the unit array 12.7 % and the
-cascode bias 0.2 %. The kit's rhigh resistors make noise in the analysis.
+Flicker noise dominates below about 10 kHz. The reference gives 71.9 % of
+the noise power, the output mirror 15.0 %, the unit array 12.8 % and the
+cascode bias 0.3 %. The kit's rhigh resistors make noise in the analysis.
 Each of the 40 in the design (kit model r3_cmc) lists its body thermal,
-body flicker and end-resistance sources, and together they give 2.35 nA
+body flicker and end-resistance sources, and together they give 2.36 nA
 rms, 9.7 % of the noise power, nearly all of it from the reference's
 resistor chain. No resistor noise was therefore added by hand.
 
@@ -891,15 +939,15 @@ each branch against its own endpoint LSB.
 ====== ==== ==== ====== ====== ====== ===== ===== ===== ===== ===== =====
 Corner Temp Trim FS A   FS B   FS C   DNL A DNL B DNL C INL A INL B INL C
 ====== ==== ==== ====== ====== ====== ===== ===== ===== ===== ===== =====
-tt     -20  9    4.724  4.724  4.724  0.000 0.000 0.000 0.003 0.003 0.003
+tt     -20  9    4.724  4.724  4.724  0.000 0.000 0.000 0.002 0.002 0.002
 tt     27   9    6.304  6.304  6.304  0.000 0.000 0.000 0.004 0.004 0.004
-tt     85   9    9.051  9.051  9.051  0.000 0.000 0.000 0.006 0.006 0.006
+tt     85   9    9.034  9.034  9.034  0.000 0.000 0.000 0.006 0.006 0.006
 slow   -20  14   4.665  4.665  4.665  0.000 0.000 0.000 0.002 0.002 0.002
-slow   27   14   6.235  6.235  6.235  0.000 0.000 0.000 0.004 0.004 0.004
-slow   85   14   8.767  8.767  8.767  0.000 0.000 0.000 0.006 0.006 0.006
-fast   -20  1    4.713  4.713  4.713  0.000 0.000 0.000 0.003 0.003 0.003
-fast   27   1    6.312  6.312  6.312  0.000 0.000 0.000 0.004 0.004 0.004
-fast   85   1    9.778  9.778  9.778  0.000 0.000 0.000 0.007 0.007 0.007
+slow   27   14   6.236  6.236  6.236  0.000 0.000 0.000 0.004 0.004 0.004
+slow   85   14   8.764  8.764  8.764  0.000 0.000 0.000 0.006 0.006 0.006
+fast   -20  1    4.713  4.713  4.713  0.000 0.000 0.000 0.002 0.002 0.002
+fast   27   1    6.305  6.305  6.305  0.000 0.000 0.000 0.004 0.004 0.004
+fast   85   1    9.705  9.705  9.705  0.000 0.000 0.000 0.007 0.007 0.007
 ====== ==== ==== ====== ====== ====== ===== ===== ===== ===== ===== =====
 
 Full scale is in uA, DNL and INL in LSB. The following table gives, for the
@@ -909,15 +957,15 @@ largest branch gain error of the output mirror's block run, both in %.
 ====== ==== ============================ =================
 Corner Temp Model against whole circuit  Branch gain error
 ====== ==== ============================ =================
-tt     -20  0.002                        0.32
-tt     27   0.003                        0.42
-tt     85   0.011                        0.57
+tt     -20  0.002                        0.33
+tt     27   0.003                        0.43
+tt     85   0.012                        0.56
 slow   -20  0.009                        0.20
 slow   27   0.010                        0.27
-slow   85   0.001                        0.37
-fast   -20  0.006                        0.45
+slow   85   0.001                        0.38
+fast   -20  0.005                        0.46
 fast   27   0.006                        0.59
-fast   85   0.013                        0.75
+fast   85   0.013                        0.73
 ====== ==== ============================ =================
 
 The three branches of the block run have the same gain to four decimals,
@@ -933,24 +981,24 @@ model. The full scale follows the reference over temperature (section
 ==================
 
 The curves below are drawn by ``make plots RUN=build/records`` (gnuplot)
-from the runs of records 2a975a4. None comes from the model. Each is a
+from the runs of records e06ea38. None comes from the model. Each is a
 whole-circuit testbench in which the unit array is extracted from its
 layout and the other blocks are simulated from their schematics.
 
 The transfer curve, DNL and INL of branches A, B and C at tt come from
 mismatch sample 1 of the linearity testbench (``make records-transfer``),
 each code held 5.2 us and each branch against its own endpoint LSB. In this
-sample the full scales are 6.373, 6.472 and 6.885 uA on A, B and C, since
-the branches carry the mirror's mismatch. The largest DNL is -0.332 LSB at
-code 64 on every branch, and the largest INL is 0.331 LSB at code 63 on
-branch C.
+sample the full scales are 6.368, 6.514 and 6.493 uA on A, B and C, since
+the branches carry the mirror's mismatch. The largest DNL is 0.263 LSB, at
+code 96 on A and C and at code 32 on B, and the largest INL is -0.235 LSB
+at code 30 on branch C.
 
 .. image:: transfer.png
    :width: 640
 
 The full scale on IOUTA from 0 to 1.2 V at each corner comes from the
 compliance record (``make records-compliance``), with no mismatch. Over 0.3
-to 0.9 V it changes by 1.10 % at tt, 0.92 % at slow and 1.40 % at fast, and
+to 0.9 V it changes by 1.10 % at tt, 0.92 % at slow and 1.41 % at fast, and
 it stays within 2 % of its value at 0.6 V down to 0.20, 0.20 and 0.25 V.
 Above 1.05 V at slow, beyond the output range, the current rises, to 38.9 %
 above its value at 0.6 V at 1.2 V.
@@ -960,11 +1008,11 @@ above its value at 0.6 V at 1.2 V.
 
 The power-up of codes 1 and 127 at tt after a 10 us supply ramp comes from
 the startup testbench (``make records-powerup``), with no mismatch, each
-code scaled to its final value (54.0 nA and 6.30 uA). Both stay within
-10 % of their final values from 1.78 us after the ramp on. At time zero,
-with VDD at 0 V, IOUTA sinks 8.54 uA from its 0.6 V load at both codes,
-which is 158 times code 1's final value and lies off the plot. That current
-falls to about zero by 5 us. Code 127 then overshoots to 2.7 times its final
+code scaled to its final value (55.2 nA and 6.30 uA). Both stay within
+10 % of their final values from 1.99 us after the ramp on. At time zero,
+with VDD at 0 V, IOUTA sinks 8.77 uA from its 0.6 V load at both codes,
+which is 159 times code 1's final value and lies off the plot. That current
+falls to about zero by 5 us. Code 127 then overshoots to 2.8 times its final
 value before the ramp ends, when the reference starts and the array's
 current charges SUM and the bit lines.
 

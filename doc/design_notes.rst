@@ -332,18 +332,21 @@ of gm/I from code 1 to full scale.
    for three normal draws of sigma s the range passes 6.09 s with a chance
    of 5e-5, so that the worst of 20 samples passes it on about one draw in
    a thousand. That is 4.30 times the pair sigma: 9.4%, 11.7% and 7.6%.
-   The limit is therefore 12%, set by slow. On the sign-off draw the worst
-   is 5.36%, 6.71% and 4.33%, and the pairs of the three branches give a
-   sigma of 2.31%, 2.86% and 1.88%. On a draw that CI does not use (seed
-   3, slow, 20 of 20 runs finished) the worst is 6.37% and the sigma 2.59%,
-   with INL at most 0.357 LSB and DNL at most 0.389 LSB.
+   The limit is therefore 12%, set by slow. On the sign-off draw (CI on a
+   clean clone of commit 2425237, 2026-12-22) the worst is 6.08%, 7.59%
+   and 4.84%, and the pairs of the three branches give an rms of 2.28%,
+   2.85% and 1.82%. On the two draws that CI does not use (``make
+   linearity-draws``, seeds 3 and 5, run on commit 906799a, 80 of 80 runs
+   finished) the worst is 7.38% and 7.02% at slow and 4.69% and 4.42% at
+   fast, and the pairs give 2.94% and 2.60% at slow and 1.90% and 1.68% at
+   fast, with INL at most 0.530 LSB and DNL at most 0.434 LSB.
 
 3.5.2 Offset at code 0
    At code 0 the input stack sinks the pedestal and whatever else flows
    into SUM, and every branch copies it and returns only its own pedestal.
    The offset path record reads each current at code 0 with no mismatch,
    given in the following table (``make records-offset-path``, run on
-   commit e06ea38 on 2026-12-22, schematic blocks and the extracted
+   commit 2425237 on 2026-12-22, schematic blocks and the extracted
    array).
 
    ====== ====== ====== ======== ====== ====== ====== ======== ====== ====== =========
@@ -369,8 +372,8 @@ of gm/I from code 1 to full scale.
    24.2 nA at IOUTA. The stacks' own leakage at VGS = 0 (29 nA) is not on
    the path, since the gate never reaches VSS. At tt and slow the
    pull-down stays saturated and the same terms give 6.1 and 2.6 nA. Over
-   the sign-off draw the offset at fast has a mean of 26.1 nA and a worst
-   of 55.7 nA, against a mean of 34 nA with today's stacks. A gate drive
+   the sign-off draw (CI on a clean clone of commit 2425237) the offset at
+   fast has a mean of 23.6 nA and a worst of 53.5 nA. A gate drive
    whose pull-down stays saturated down to the gate's code-0 level at fast
    would remove the clamp's and the keeper's share.
 
@@ -380,11 +383,12 @@ of gm/I from code 1 to full scale.
    the bit lines to near VDD, which takes the array's switches and
    cascodes out of saturation, and the OTA, at its rail, raises the mirror
    gate past its final value while the mirror draws that charge back out.
-   At code 127 the output peaks at 3.19 times its final current at slow,
-   2.76 at tt and 1.71 at fast (startup bench, runs at commit f72f5cf).
+   At code 127 the output peaks at 3.20 times its final current at slow,
+   2.76 at tt and 1.72 at fast (startup bench, CI on a clean clone of
+   commit 2425237).
    Before the loop takes over, each pin sources its branch's pedestal,
    about 0.1 uA, and at code 1 the peak then reaches 20 times the final
-   38 nA at slow, once, before the output settles 4.70 us after the ramp.
+   39 nA at slow, once, before the output settles 4.23 us after the ramp.
    The receiver is powering up over the same ramp.
 
    While the supply is still at 0 V, a receiver that already holds its pin
@@ -392,7 +396,7 @@ of gm/I from code 1 to full scale.
    gate, and the drain junctions of the branch's pedestal PMOS conduct into
    the unpowered supply: about 8.5 uA a pin at tt and 16 uA at ff and
    85 C, against 20 nA to 1.4 uA with the mux alone. The startup bench's
-   peaks of code 1 at tt and fast (154 and 161 times the final current)
+   peaks of code 1 at tt and fast (159 and 169 times the final current)
    are this current at time zero. It stops once VDD rises above the pins,
    and the startup testbench therefore also prints the peak from VDD at
    0.7 V on, which is the loop's own.
@@ -460,8 +464,11 @@ of gm/I from code 1 to full scale.
    following table gives the time after EN rises at which each line stays
    within 2% of its swing, and the output within 10% of its final value,
    for the first wake-up after a supply ramp with EN low at slow
-   (schematic with the extracted array, run outside CI with steps of
-   20 ns).
+   (schematic with the extracted array, on the circuit of commit 906799a,
+   run outside CI with steps of at most 20 ns). For the same wake-up the
+   wake testbench in CI, with its own step limit, gives 7.38 us and a peak
+   of 22.4 at code 1 (CI on a clean clone of commit 2425237); the
+   difference from the table's 9.02 us was not traced.
 
    ====================== ============== ==============
    Line or output         Code 1         Code 127

@@ -188,7 +188,7 @@ its layout and the other blocks from their schematics.
      - The crossing corners had not been run on the design as it stands.
      - ``make crossings`` with ``crossings/crossings.toml``; the own row swing_fast_low_supply keeps the fast corner at 1.08 V.
      - Every block's shortest bench at three crossing corners
-     - Table in the design notes, section 7: every row is met at fast_1v08 and fast_wcs; at slow_bcs the phase margin at code 1 (43.0 deg) and the code step (5.63 us) miss and are listed in signoff/pending (crossing_slow_bcs).
+     - Table in the design notes, section 7: every row is met at fast_1v08 and fast_wcs; at slow_bcs the phase margin at code 1 (43.0 deg) and the code step (5.63 us) missed. With the larger mirror every row is met at the three crossings (``make crossings`` at commit 9a3845f, design notes, section 7), so nothing stays pending.
    * - 22
      - 2 of 20 slow linearity runs on a second draw stopped with "timestep too small".
      - The causes found and fixed: a 60 um replica whose model drives its drain below VSS in the ramp (design failures, 3.10), and a NaN at a 20 ns code step (4.7); the sweep restarts from a saved state (6.3).
@@ -199,3 +199,117 @@ its layout and the other blocks from their schematics.
      - A 5 Mohm keeper holds SUM at VSUM at code 0; a code-step bench and an own row code_step (at most 5 us); top judges each state within 0.5 LSB (own row main_states).
      - codestep and top at every corner
      - CI: code_step 4.95 us at slow; main_states 0.342 LSB at worst.
+
+3. Review of the power-down stage
+=================================
+
+A third review read the plan for power-down, the wake-up and the accuracy
+over mismatch, and the plan for the keying of branch C and the model's
+trim and temperature laws (findings 24 to 38). Findings 27, 30, 37 and 38
+belong to the keying and model stage, which is not built yet. The table
+gives each finding in short, its severity, what was done, the run that
+covers it and what that run gave. Figures marked CI 2425237 come from the
+clean-clone CI run of 2026-12-22 named in the README, with the array
+extracted from its layout and the other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 24 14 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 24
+     - The step from code 0 to 1 moved with a sigma of 0.18 LSB over the samples at slow, the same on both branches, from the OTA's offset through the SUM keeper.
+     - Erodes DNL at low codes
+     - Every stack carries a 3.2 LSB pedestal returned at each branch, so the stacks never leave regulation at code 0 (design notes, 3.5); low_codes judges the mismatch samples.
+     - low_codes over the 20 samples at every corner
+     - CI 2425237: low_codes 0.099 LSB at worst (fast, sample 7).
+   * - 25
+     - INL reached 1.027 LSB at slow on a draw that CI does not use.
+     - Blocks the INL row
+     - Mirror stacks of 63 um2, four on the shared gate, with the pedestal keeping the loop fast (design notes, 3.5).
+     - inl in CI; make linearity-draws, seeds 3 and 5 at slow and fast
+     - CI 2425237: INL 0.598 LSB at worst. Draws: 80 of 80 runs finished (seeds 3 and 5 at slow and fast, commit 906799a), INL at most 0.530 LSB and DNL at most 0.434 LSB.
+   * - 26
+     - A source follower between the OTA and the shared gate needs its gate 0.83 to 1.05 V high at slow, above the OTA's output range.
+     - Would collapse full scale at slow
+     - No follower: the pedestal gives the loop its speed (design notes, 3.5; design failures, 3.13). The headroom testbench prints the gate drive's margin.
+     - stability and code_step at every corner; headroom at slow
+     - CI 2425237: phase margin 62.5 deg at worst, code step 4.963 us at slow, gate drive margin 277 mV at slow.
+   * - 27
+     - Keying branch C by cutting its current kicks the shared gate by 3 to 8 LSB.
+     - Blocks key_disturb
+     - Belongs to the keying stage (5b), not built here.
+     - key_disturb, key_on (stage 5b)
+     - Not built in this stage.
+   * - 28
+     - VBP must fall 0.52 to 0.60 V through 10.4 pF on the master's 1.5 uA at slow on every wake-up.
+     - wake_up at slow
+     - A boost from a replica master unit's deficit was built and removed, because it stayed on in regulation at fast (design failures, 7.6). VBP settles on the master's feed and the reference's start-up.
+     - wake_up at every corner; the wake-up budget of design notes 3.8
+     - VBP within 2% after 2.1 us at slow (schematic run, design notes 3.8). wake_up missed, CI 2425237: 7.49 us at slow, 6.65 us at tt and 3.48 us at fast, against 5 us.
+   * - 29
+     - Power-down with every gate clamped puts clamps against conducting devices in the reference.
+     - sleep_iq fails by 2 to 500 times
+     - Series PMOS devices cut the start-up sense path and the VBPC replica while EN is low, and every line is clamped on its settling side (design notes, 3.7).
+     - sleep_iq at tt, printed at slow and fast; the clamp leakage record; the start-up fault
+     - CI 2425237: sleep_iq 20.6 nA at tt, with 3.06 nA at slow and 314 nA at fast printed. Clamp currents in design notes 3.7. The start-up still fires on every EN rise; the start-up fault cannot be judged while wake_up misses (signoff/pending).
+   * - 30
+     - The model's trim and temperature laws miss the reference by 3 to 7%.
+     - Model rows of stage 5b
+     - Belongs to the model stage (5b), not built here.
+     - model rows at 55 C and two trim codes (stage 5b)
+     - Not built in this stage.
+   * - 31
+     - The power-up overshoot of 2.8 times full scale would reach the receiver at every wake-up.
+     - A pulse at every packet
+     - Row wake_peak, at most 1.5 times the final current at codes 1 and 127.
+     - wake_peak at every corner
+     - Missed. CI 2425237: 23.5 at slow, 4.38 at tt and 2.91 at fast, against 1.5. Three attempts are recorded in the design failures, 7.2 to 7.4.
+   * - 32
+     - Two branches differ at full scale by a sigma of 4.0% at slow, worst 10.3%, mostly from the per-instance length draw on 0.18 um segments.
+     - Branch match unjudged
+     - Each segment is five instances of two fingers, so that each draws its own length; the linearity testbench prints the branch match of every sample; own row branch_match at 12% (design notes, 3.5.1).
+     - linearity at every corner with branch match judged; the stack pair record
+     - CI 2425237: branch match 7.59% at worst. Pair sigma at slow 2.85% on the sign-off draw against the 2.5% target, which stays listed in signoff/pending.
+   * - 33
+     - Code 0 lies between -8 and +69 nA over the draw, and the datasheet gave no offset.
+     - Offset unreported
+     - The linearity testbench prints the offset at code 0 of every branch and sample; the path at fast is traced (design notes, 3.5.2); the datasheet gives the accuracy table.
+     - linearity at every corner; the offset path record
+     - CI 2425237: offset at code 0 from -16.2 to 53.5 nA over the draws (datasheet, section 4.1).
+   * - 34
+     - The startup testbench's peak at code 1 is the pins' junction current into an unpowered supply.
+     - A peak that measures the load
+     - The startup testbench prints the peak from VDD at 0.7 V on; the datasheet rates the pins while VDD is off from the pins-off record.
+     - startup at every corner; the pins-off record
+     - CI 2425237: peak after the pins 20.0 at slow, 3.24 at tt and 2.64 at fast at code 1, and 3.20, 2.76 and 1.72 at code 127. Pin currents with VDD off in the datasheet, section 3.1.
+   * - 35
+     - On a wake-up the input pedestal winds SUM up before the mirror gate is up, and the OTA overshoots.
+     - wake_peak fails by 10 to 15 times at code 1
+     - Three ways of holding SUM were built and run (design failures, 7.2 to 7.4); none met code 1 at every corner.
+     - wake_up and wake_peak at every corner
+     - Missed, CI 2425237: 7.49 us at slow, 6.65 us at tt and 3.48 us at fast, against 5 us; 23.5 at slow, 4.38 at tt and 2.91 at fast, against 1.5.
+   * - 36
+     - Clamping VBPC and IBOTA at VDD makes them crawl back on 50 to 100 nA.
+     - wake_up fails by 2 to 5 times
+     - VBPC is clamped to VSS with its replica cut by a series PMOS; IBOTA is clamped at VDD, from which it settles at power-up.
+     - wake_up at every corner; the wake-up budget
+     - IBOTA within 2% after 1.6 us at slow, VBPC after 16 us, which changes no current (design notes, 3.8).
+   * - 37
+     - Steering branch C to VDD swings its cascode drain and kicks VBNC.
+     - Blocks key_disturb
+     - Belongs to the keying stage (5b), not built here.
+     - key_disturb, key_on (stage 5b)
+     - Not built in this stage.
+   * - 38
+     - Branch C's stack has 2.3 mV to spare at slow for a second series switch, and the headroom testbench reads branch A only.
+     - C's compliance
+     - Belongs to the keying stage (5b), not built here.
+     - headroom on A and C (stage 5b)
+     - Not built in this stage.
+

@@ -64,7 +64,7 @@ The table gives every row of the specification and the project's own rows
 with the worst figure over the corners that the row names: tt (1.20 V,
 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C,
 passives bcs). Every figure comes from the CI run on a clean clone of
-commit 439df32 on 2026-12-21 (`.ci/run`, 1384 s on 8 cores, SIGNOFF OPEN
+commit 2425237 on 2026-12-22 (`.ci/run`, 1236 s on 8 cores, SIGNOFF OPEN
 for argbiasdac and SIGNOFF PASS for dac_array). In every whole-circuit
 testbench the unit array is the netlist extracted from its layout
 (capacitance) and the other blocks are simulated from their schematics; the
@@ -76,78 +76,91 @@ and the flow rows come from the kit's stock OpenROAD flow.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Reference current, default trim code, 27 C | 0.7 to 1.3 uA | 1.259 uA | fast | schematic |
+| Reference current, default trim code, 27 C | 0.7 to 1.3 uA | 1.258 uA | fast | schematic |
 | Reference current, best trim code, 27 C | 0.95 to 1.05 uA | 0.979 uA | slow | schematic |
 | Reference start-up on a 1 ms ramp (von) | at most 1.08 V | 0.718 V | fast | schematic |
-| DNL, 20 mismatch samples, both branches | at most 0.7 LSB | 0.533 LSB | slow sample 10 | extracted array |
-| INL, 20 mismatch samples, both branches | at most 1 LSB | **1.005 LSB, missed** | slow sample 1, branch B | extracted array |
-| DNL, stretch | at most 0.5 LSB | 0.533 LSB (stretch, missed) | slow sample 10 | extracted array |
-| Full-scale change, output 0.3 to 0.9 V | at most 2% | 0.64% | slow | extracted array |
-| Full-scale change, supply 1.08 to 1.32 V | at most 2% | 0.72% | slow | extracted array |
-| Settling after a 10 us supply ramp, codes 1 and 127 | at most 5 us | 3.71 us | slow | extracted array |
-| Supply current at code zero | at most 6 uA | 4.90 uA | tt | extracted array |
-| Pad against branch, full scale, -20 to 85 C | at most 2% | 0.0002% | fast, 85 C | extracted array |
-| Phase margin of the mirror loop, codes 1 and 127 | at least 45 deg | 51.4 deg | tt | extracted array |
-| Model against the whole circuit, full scale | at most 2% | 0.036% | slow | model, extracted array |
-| Whole circuit, full scale at the pad | 6.03 to 6.67 uA | 6.296 uA | tt | extracted array |
-| Whole circuit, codes more than 1 LSB off | 0 | 0 | every corner | extracted array |
-| Sequencer bench around the model, failed checks | 0 | 0 of 2537 | once | RTL and model |
-| Sequencer reset test, unknown output bits | 0 | 0 of 54 | once | RTL (Icarus) |
+| DNL, 20 mismatch samples, three branches | at most 0.7 LSB | 0.505 LSB | slow sample 6 | extracted array |
+| INL, 20 mismatch samples, three branches | at most 1 LSB | 0.598 LSB | slow sample 6 | extracted array |
+| DNL, stretch | at most 0.5 LSB | 0.505 LSB (stretch, missed) | slow sample 6 | extracted array |
+| Full-scale change, output 0.3 to 0.9 V | at most 2% | 0.91% | slow | extracted array |
+| Full-scale change, supply 1.08 to 1.32 V | at most 2% | 0.70% | slow | extracted array |
+| Settling after a 10 us supply ramp, codes 1 and 127 | at most 5 us | 4.23 us | slow | extracted array |
+| Supply current at code zero | at most 6 uA | 5.46 uA | tt | extracted array |
+| Pad against branch, full scale, -20 to 85 C | at most 2% | 0.044% | slow, 85 C | extracted array |
+| Phase margin of the mirror loop, codes 1 and 127 | at least 45 deg | 62.5 deg | tt | extracted array |
+| Model against the whole circuit, full scale | at most 2% | 0.013% | fast | model, extracted array |
+| Whole circuit, full scale at the pad | 6.03 to 6.67 uA | 6.303 uA | tt | extracted array |
+| Whole circuit, codes more than 1 LSB off | 0 | 0 | tt | extracted array |
+| Sequencer bench around the model, failed checks | 0 | 0 of 4648 | once | RTL and model |
+| Sequencer reset test, unknown output bits | 0 | 0 of 60 | once | RTL (Icarus) |
 | Sequencer flow, route violations | 0 | 0 | once | stock flow |
-| Sequencer flow, setup slack, slow and fast | at least 0 ns | 58.90 ns | slow | stock flow, 5% derate |
-| Sequencer flow, hold slack, slow and fast | at least 0 ns | 0.126 ns | fast | stock flow, 5% derate |
-| Array: DNL of the seven bit currents (dac_array) | at most 0.7 LSB | 0.583 LSB | slow sample 10 | extracted array |
-| Steps from code 0 to 3 (own row low_codes) | at most 0.3 LSB | 0.172 LSB | fast | extracted array |
-| Code-step settling to 0.1 LSB (own row code_step) | at most 5 us | 4.953 us | slow | extracted array |
-| Worst state of the walk (own row main_states) | at most 0.5 LSB | 0.343 LSB | fast | extracted array |
-| Swing at fast and 1.08 V (own row swing_fast_low_supply) | at most 2% | 1.13% | fast | extracted array |
-| Branch gain against 1:1 (own row branch_gain) | at most 2% | 0.62% | fast | output mirror block run |
+| Sequencer flow, setup slack, slow and fast | at least 0 ns | 58.86 ns | slow | stock flow, 5% derate |
+| Sequencer flow, hold slack, slow and fast | at least 0 ns | 0.127 ns | fast | stock flow, 5% derate |
+| Array: DNL of the seven bit currents (dac_array) | at most 0.7 LSB | 0.468 LSB | slow sample 6 | extracted array |
+| Steps from code 0 to 3 (own row low_codes) | at most 0.3 LSB | 0.099 LSB | fast sample 7 | extracted array |
+| Code-step settling to 0.1 LSB (own row code_step) | at most 5 us | 4.963 us | slow | extracted array |
+| Branch match of A, B and C (own row branch_match) | at most 12% | 7.59% | slow sample 17 | extracted array |
+| Worst state of the walk (own row main_states) | at most 0.5 LSB | 0.321 LSB | fast | extracted array |
+| Stack margin, IOUTA at 0.3 V (own row stack_margin) | at least 30 mV | 32.3 mV | slow | extracted array |
+| Swing at fast and 1.08 V (own row swing_fast_low_supply) | at most 2% | 1.39% | fast | extracted array |
+| Branch gain against 1:1 (own row branch_gain) | at most 2% | 0.73% | fast | output mirror block run |
+| Supply current with EN low (own row sleep_iq) | at most 50 nA | 20.6 nA | tt | extracted array |
+| Output current with EN low (own row sleep_out) | at most 1 nA | 0.456 nA | tt | extracted array |
+| Wake-up to 10% (own row wake_up) | at most 5 us | **7.49 us, missed** | slow, code 1 | extracted array |
+| Peak over final on wake-up (own row wake_peak) | at most 1.5 | **23.5, missed** | slow, code 1 | extracted array |
 
-INL misses by 0.005 LSB on one branch of one of the 60 runs (the rest lie
-within 0.97 LSB); the cause and three attempts are in `doc/failures.rst`,
-and the row is listed in `signoff/pending`. On two further mismatch draws
-(`make linearity-draws`, seeds 3 and 5, at slow and fast) all 80 runs
-finished, with DNL up to 0.37 LSB and INL up to 0.98 LSB (run before this
-landing's step limits). The crossing corners (`make crossings`) miss the
-phase margin and the code step at ss with bcs passives; see
+Every row of the specification is met; the stretch DNL misses by 0.005 LSB
+on one of the 60 runs. argbiasdac is SIGNOFF OPEN, not signed off: the
+wake-up rows wake_up and wake_peak miss at code 1, after three recorded
+attempts (`doc/failures.rst`, section 7), and the fault that holds the
+start-up off after EN rises cannot be judged while wake_up misses; all
+three are listed in `signoff/pending`. On two further mismatch draws
+(`make linearity-draws`, seeds 3 and 5, at slow and fast, run on commit
+906799a) all 80 runs finished, with DNL up to 0.434 LSB, INL up to
+0.530 LSB and branch match up to 7.38%. The crossing corners (`make
+crossings`, run on commit 9a3845f) meet every row; see
 `doc/design_notes.rst`, section 7. The whole circuit's walk at the rated
 10 MHz tester clock is a listed miss (`make records-top-10mhz`). DRC, LVS
-and extraction of the drawn array pass, and every planted fault is caught:
-the start-up fault through ref_startup, the mirror fault through
-branch_gain (49.8% to 49.9% at the three corners), the sequencer that
-skips code 127 through logic_bench (274 failed checks) and the layout
-fault through LVS. The datasheet, `doc/datasheet.rst`, carries the records
-made outside CI and the typical curves.
+and extraction of the drawn array pass, and every planted fault that can be
+judged is caught: the start-up fault through ref_startup, the mirror fault
+through branch_gain (50.7% to 51.0% at the three corners), the test mux
+that decodes C's test gate from B's select through testmode, the
+sequencer that skips code 127 through logic_bench (819 failed checks) and
+the layout fault through LVS. The datasheet, `doc/datasheet.rst`, carries
+the output accuracy, the power-down and wake-up, the records made outside
+CI and the typical curves.
 
 The run time of each testbench in that CI run, with eight runs at once and
 one thread a run, taken from the times of each run's files:
 
 | Testbench | Runs | Run time | Per run |
 |---|---|---|---|
-| linearity | 63 | 110.8 min | 106 s (135 s at most) |
-| testmode | 9 | 9.2 min | 62 s |
-| top | 3 | 8.6 min | 171 s |
-| codestep | 3 | 6.8 min | 135 s |
-| ref | 3 | 3.0 min | 60 s |
-| stability | 3 | 2.9 min | 58 s |
-| model | 3 | 2.8 min | 55 s |
-| ref_startup | 3 | 2.5 min | 51 s |
-| flow | 1 | 2.5 min | 151 s (two threads) |
-| startup | 3 | 2.5 min | 50 s |
-| supply | 3 | 2.0 min | 40 s |
-| swing | 2 | 1.1 min | 34 s |
-| iq | 1 | 0.6 min | 36 s |
-| logic | 1 | 0.1 min | 6 s |
+| linearity | 60 | 160.6 min | 161 s (182 s at most) |
+| testmode | 9 | 20.5 min | 137 s |
+| wake | 3 | 10.8 min | 217 s |
+| top | 3 | 9.8 min | 197 s |
+| codestep | 3 | 6.5 min | 130 s |
+| startup | 3 | 5.1 min | 102 s |
+| stability | 3 | 5.0 min | 100 s |
+| model | 3 | 5.0 min | 100 s |
+| ref | 3 | 4.9 min | 97 s |
+| supply | 3 | 4.0 min | 80 s |
+| ref_startup | 3 | 3.4 min | 69 s |
+| swing | 2 | 2.3 min | 70 s |
+| flow | 1 | 2.2 min | 135 s (two threads) |
+| headroom | 1 | 1.0 min | 62 s |
+| iq | 1 | 1.0 min | 59 s |
+| logic | 1 | 0.1 min | 5 s |
 
 The array's configuration runs beside the whole circuit's at the lowest
 priority (`.ci/run`), so its 60 array runs take the cores that the whole
-circuit leaves idle and their times say little; alone they took 17 s each
-(CI run of 2026-12-21 before this landing).
+circuit leaves idle and their times say little.
 
 The open items, each with its reason, are in `signoff/pending`. The design's
 inversion coefficients and trades are in `doc/design_notes.rst`, the review
-of the plan and of the first cut in `doc/design_review.rst`, and the
-failures met on the way in `doc/failures.rst`.
+of the plan, of the first cut and of the power-down stage in
+`doc/design_review.rst`, and the failures met on the way in
+`doc/failures.rst`.
 
 ## Running
 
